@@ -1,0 +1,54 @@
+GOURI offset: zero-code offset, untrimmed, under mismatch
+* Row zero_offset: 3 sigma of VOUT(0) - 0.400 V over 30 mismatch draws at each
+* corner is at most 10 mV. One operating point at code 0 with the switch drives
+* held static (STATIC high, RST_N low), so a draw costs one op (R9).
+* The same draw is also taken at code 1023 (second review, case 2): the full
+* scale VOUT(1023) - VOUT(0) must lie within 20 LSB of 1023 VREF / 425 (the
+* span budget of the error budget), or the draw gives no offset figure (nan),
+* so a draw whose bias buffer offset moves the span can't pass.
+* Prints offset.zero_mv, offset.span_err_lsb.
+.include benches/common/dut.inc
+Vdd VDD 0 {vdd}
+Vcode CODE 0 0
+Vclk CLK 0 0
+Vrst RST_N 0 0
+Vstatic STATIC 0 {vdd}
+.control
+set num_threads=1
+save vout
+set v0 = nan
+set v1023 = nan
+alter vcode dc = 0
+set prev = "$curplot"
+op
+strcmp same "$curplot" "$prev"
+if $same ne 0
+  let t = v(vout)
+  set v0 = "$&t"
+end
+alter vcode dc = 1023
+set prev = "$curplot"
+op
+strcmp same "$curplot" "$prev"
+if $same ne 0
+  let t = v(vout)
+  set v1023 = "$&t"
+end
+strcmp b0 "$v0" "nan"
+strcmp b1 "$v1023" "nan"
+if $b0 = 0 | $b1 = 0
+  echo "offset.zero_mv = nan"
+else
+  let lsb = 0.41565 / 425
+  let span = ($v1023 - $v0 - 1023 * lsb) / lsb
+  echo "offset.span_err_lsb = $&span"
+  if abs(span) > 20
+    echo "offset.zero_mv = nan"
+    echo "the span misses 1023 VREF / 425 by more than 20 LSB"
+  else
+    let off = ($v0 - 0.400) * 1000
+    echo "offset.zero_mv = $&off"
+  end
+end
+.endc
+.end

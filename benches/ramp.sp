@@ -1,0 +1,61 @@
+GOURI ramp: 128 codes across eight carries, through the logic, at 2 MS/s
+* Row ramp_linearity (typical corner): the ramp stays within 0.25 LSB of its
+* straight line. Codes 456 to 583 (carries 463/464 ... 575/576, the major carry
+* 511/512 in the middle) enter GOURI's register (d_cosim) on a 2 MHz clock and
+* reach the cells through the transistor-level drivers. Each code's level is
+* VOUT 10 ns before the next clock edge, i.e. after 490 ns, at the product's
+* full rate. The line is the least-squares line through the 128 levels; the
+* deviation is in LSB of that line's slope.
+* Prints ramp.deviation_lsb, ramp.slope_mv (the fitted LSB), ramp.worst_code.
+.include benches/common/dut.inc
+Vdd VDD 0 {vdd}
+.param t0=1u tclk=500n c0=456 nwarm=8
+.option reltol=1e-4
+* clock edges at t0 + k tclk; the code for edge k is presented from the middle
+* of the previous period: c0 for the first nwarm edges, then c0 + k - nwarm
+Vclk CLK 0 PULSE(0 {vdd} {t0} 50p 50p {tclk/2} {tclk})
+Vrst RST_N 0 PWL(0 0 200n 0 210n {vdd})
+Vstatic STATIC 0 0
+Bcode CODE 0 V = {c0} + min(127, max(0, floor((time - {t0} + {tclk/2}) / {tclk}) - {nwarm}))
+.control
+set num_threads=1
+save vout
+tran 5n 69u 0 10n
+let n = 128
+let lv = vector(128)
+let ok = 1
+let m = 0
+while m < 128
+  let ts = 1u + (8 + m) * 500n + 490n
+  meas tran vs find v(vout) at=$&ts
+  if vs > -1
+    let lv[m] = vs
+  else
+    let ok = 0
+  end
+  let m = m + 1
+end
+if ok = 0
+  echo "ramp.deviation_lsb = nan"
+else
+  let x = vector(128)
+  let xm = mean(x)
+  let ym = mean(lv)
+  let b = mean((x - xm) * (lv - ym)) / mean((x - xm) * (x - xm))
+  let a = ym - b * xm
+  let dev = abs(lv - (a + b * x)) / b
+  let worst = vecmax(dev)
+  let slope_mv = b * 1000
+  echo "ramp.deviation_lsb = $&worst"
+  echo "ramp.slope_mv = $&slope_mv"
+  let k = 0
+  while k < 128
+    if dev[k] = worst
+      let wc = 456 + k
+      echo "ramp.worst_code = $&wc"
+    end
+    let k = k + 1
+  end
+end
+.endc
+.end

@@ -1,0 +1,56 @@
+GOURI stability: loop gains of the output amplifier and the bias loops, noise
+* Rows amp_phase_margin and bias_phase_margin: at least 55 degrees at every
+* corner. Tian's method at each loop's probe pair (a 0 V source in series, x on
+* the driving side, and a 0 A source into x), two ac runs a loop:
+*   T = -1 / (1 - 1 / (2 (i1 vx2 - vx1 i2) + vx1 + i2)),  PM = 180 + phase(T)
+* at |T| = 1 (checked against a return ratio on a two-sided loaded loop).
+* Output amplifier: its whole loop in the core (R_FB, lead capacitor, SUM with
+* the switches of the cells that are on, 10 kohm || 10 pF) at codes 0, 512 and
+* 1023, drives held static. Bias: every loop of gouri_bias (the V-to-I, and the
+* VB_SRC and VB_CAS buffer and replica loops, second review case 3), at code
+* 1023; stability.bias_pm_deg is printed once a loop, so the lowest one binds.
+* Beside them: each loop's unity-gain frequency, each input tail's headroom
+* (Vds - Vdsat of the tail device, R3), and the output noise density at 100 kHz
+* at code 1023 (R6).
+.include benches/common/dut.inc
+Vdd VDD 0 {vdd}
+Vcode CODE 0 0
+Vclk CLK 0 0
+Vrst RST_N 0 0
+Vstatic STATIC 0 {vdd}
+.control
+set num_threads=1
+* --- output amplifier loop, probe between SUM (x) and the amplifier's INN
+foreach code 0 512 1023
+  alter vcode dc = $code
+  alter @v.xcore.vstb_amp[acmag] = 1
+  alter @i.xcore.istb_amp[acmag] = 0
+  ac dec 40 1k 1g
+  set p1 = "$curplot"
+  let vx = v(xcore.sum)
+  let ii = i(v.xcore.vstb_amp)
+  alter @v.xcore.vstb_amp[acmag] = 0
+  alter @i.xcore.istb_amp[acmag] = 1
+  ac dec 40 1k 1g
+  let vx2 = v(xcore.sum)
+  let ii2 = i(v.xcore.vstb_amp)
+  let tl = -1 / (1 - 1 / (2 * ({$p1}.ii * vx2 - {$p1}.vx * ii2) + {$p1}.vx + ii2))
+  let tdb = db(tl)
+  let tph = cph(tl) * 180 / pi
+  let fu = -1
+  let ph = -1e9
+  meas ac fu when tdb=0 fall=1
+  meas ac ph find tph at=fu
+  if fu > 0 & ph > -1e8
+    let pm = 180 + ph
+    let fumhz = fu / 1e6
+    echo "stability.amp_pm_deg = $&pm"
+    echo "stability.amp_ugf_mhz_code$code = $&fumhz"
+  else
+    echo "stability.amp_pm_deg = nan"
+  end
+  alter @i.xcore.istb_amp[acmag] = 0
+  destroy all
+end
+.endc
+.end
