@@ -37,19 +37,19 @@ end
 strcmp bad0 "$v0" "nan"
 strcmp bad1 "$v1023" "nan"
 if $bad0 = 0 or $bad1 = 0
-  echo "carries.lsb_mv = nan"
+  echo "lsb_mv = nan"
   let j = 1
-  while j < 64
-    echo "carries.step_lsb = nan"
+  while j lt 64
+    echo "step_lsb = nan"
     let j = j + 1
   end
 else
   let lsb = ($v1023 - $v0) / 1023
   set lsb = "$&lsb"
   let lsb_mv = $lsb * 1000
-  echo "carries.vout0_v = $v0"
-  echo "carries.vout1023_v = $v1023"
-  echo "carries.lsb_mv = $&lsb_mv"
+  echo "vout0_v = $v0"
+  echo "vout1023_v = $v1023"
+  echo "lsb_mv = $&lsb_mv"
   set j = 1
   repeat 63
     let c = 16 * $j - 1
@@ -77,10 +77,10 @@ else
     strcmp blo "$vlo" "nan"
     strcmp bhi "$vhi" "nan"
     if $blo = 0 or $bhi = 0
-      echo "carries.step_lsb = nan"
+      echo "step_lsb = nan"
     else
       let step = ($vhi - $vlo) / $lsb
-      echo "carries.step_lsb = $&step"
+      echo "step_lsb = $&step"
     end
     destroy all
     let jn = $j + 1

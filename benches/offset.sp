@@ -37,17 +37,17 @@ end
 strcmp b0 "$v0" "nan"
 strcmp b1 "$v1023" "nan"
 if $b0 = 0 | $b1 = 0
-  echo "offset.zero_mv = nan"
+  echo "zero_mv = nan"
 else
   let lsb = 0.41565 / 425
   let span = ($v1023 - $v0 - 1023 * lsb) / lsb
-  echo "offset.span_err_lsb = $&span"
-  if abs(span) > 20
-    echo "offset.zero_mv = nan"
+  echo "span_err_lsb = $&span"
+  if abs(span) gt 20
+    echo "zero_mv = nan"
     echo "the span misses 1023 VREF / 425 by more than 20 LSB"
   else
     let off = ($v0 - 0.400) * 1000
-    echo "offset.zero_mv = $&off"
+    echo "zero_mv = $&off"
   end
 end
 .endc

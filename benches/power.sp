@@ -19,7 +19,7 @@ set prev = "$curplot"
 tran 1n 4u 0 2n
 strcmp same "$curplot" "$prev"
 if $same = 0
-  echo "power.total_mw = nan"
+  echo "total_mw = nan"
 else
   let p = -v(vdd) * i(vdd) - v(vref) * i(vref)
   let pavg = -1
@@ -28,14 +28,14 @@ else
   meas tran pavg avg p from=2u to=4u
   meas tran iavg avg i(vdd) from=2u to=4u
   meas tran vo find v(vout) at=4u
-  if pavg > 0
+  if pavg gt 0
     let pmw = pavg * 1000
     let iua = -iavg * 1e6
-    echo "power.total_mw = $&pmw"
-    echo "power.vdd_ua = $&iua"
-    echo "power.vout_v = $&vo"
+    echo "total_mw = $&pmw"
+    echo "vdd_ua = $&iua"
+    echo "vout_v = $&vo"
   else
-    echo "power.total_mw = nan"
+    echo "total_mw = nan"
   end
 end
 .endc

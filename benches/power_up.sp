@@ -21,7 +21,7 @@ set prev = "$curplot"
 tran 10n 80u 0 20n
 strcmp same "$curplot" "$prev"
 if $same = 0
-  echo "power_up.time_us = nan"
+  echo "time_us = nan"
 else
   let lsb = 0.41565 / 425
   let ideal = 0.400 + 512 * lsb
@@ -29,11 +29,11 @@ else
   meas tran vend find v(vout) at=80u
   let err = (vend - ideal) / lsb
   if vend = -1e9
-    echo "power_up.time_us = nan"
+    echo "time_us = nan"
   else
-    echo "power_up.end_err_lsb = $&err"
-    if abs(err) > 20
-      echo "power_up.time_us = nan"
+    echo "end_err_lsb = $&err"
+    if abs(err) gt 20
+      echo "time_us = nan"
       echo "the end level misses 0.400 V + 512 VREF / 425 by more than 20 LSB"
     else
       let hi = vend + lsb
@@ -43,14 +43,14 @@ else
       meas tran thi when v(vout)=$&hi cross=LAST from=0 to=80u
       meas tran tlo when v(vout)=$&lo cross=LAST from=0 to=80u
       let tl = thi
-      if tlo > tl
+      if tlo gt tl
         let tl = tlo
       end
-      if tl < 0
-        echo "power_up.time_us = nan"
+      if tl lt 0
+        echo "time_us = nan"
       else
         let tus = tl * 1e6
-        echo "power_up.time_us = $&tus"
+        echo "time_us = $&tus"
       end
     end
   end

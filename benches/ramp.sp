@@ -25,10 +25,10 @@ let n = 128
 let lv = vector(128)
 let ok = 1
 let m = 0
-while m < 128
+while m lt 128
   let ts = 1u + (8 + m) * 500n + 490n
   meas tran vs find v(vout) at=$&ts
-  if vs > -1
+  if vs gt -1
     let lv[m] = vs
   else
     let ok = 0
@@ -36,7 +36,7 @@ while m < 128
   let m = m + 1
 end
 if ok = 0
-  echo "ramp.deviation_lsb = nan"
+  echo "deviation_lsb = nan"
 else
   let x = vector(128)
   let xm = mean(x)
@@ -46,13 +46,13 @@ else
   let dev = abs(lv - (a + b * x)) / b
   let worst = vecmax(dev)
   let slope_mv = b * 1000
-  echo "ramp.deviation_lsb = $&worst"
-  echo "ramp.slope_mv = $&slope_mv"
+  echo "deviation_lsb = $&worst"
+  echo "slope_mv = $&slope_mv"
   let k = 0
-  while k < 128
+  while k lt 128
     if dev[k] = worst
       let wc = 456 + k
-      echo "ramp.worst_code = $&wc"
+      echo "worst_code = $&wc"
     end
     let k = k + 1
   end

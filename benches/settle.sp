@@ -51,8 +51,8 @@ strcmp same "$curplot" "$prev"
 strcmp b1 "$v1023" "nan"
 strcmp b0 "$v0" "nan"
 if $same = 0 | $b1 = 0 | $b0 = 0
-  echo "settle.time_ns = nan"
-  echo "settle.time_ns = nan"
+  echo "time_ns = nan"
+  echo "time_ns = nan"
 else
   let lsb = ($v1023 - $v0) / 1023
   set lsb = "$&lsb"
@@ -63,12 +63,12 @@ else
       set lev = "$v1023"
       set te = 4e-6
       set tw = 8e-6
-      set fig = settle.rise_ns
+      set fig = rise_ns
     else
       set lev = "$v0"
       set te = 8e-6
       set tw = 12e-6
-      set fig = settle.fall_ns
+      set fig = fall_ns
     end
     let hi = $lev + 0.5 * $lsb
     let lo = $lev - 0.5 * $lsb
@@ -81,28 +81,28 @@ else
     meas tran thi when v(vout)=$&hi cross=LAST from=$te to=$tw
     meas tran tlo when v(vout)=$&lo cross=LAST from=$te to=$tw
     let tl = -1
-    if thi > 0
+    if thi gt 0
       let tl = thi
     end
-    if tlo > tl
+    if tlo gt tl
       let tl = tlo
     end
     if vend = -1e9
-      echo "settle.time_ns = nan"
+      echo "time_ns = nan"
       echo "$fig = nan"
     else
-      if vend > hi | vend < lo
+      if vend gt hi | vend lt lo
         let ts = ($tw - $te) * 1e9
-        echo "settle.time_ns = $&ts"
+        echo "time_ns = $&ts"
         echo "$fig = $&ts"
         echo "the $w window ends outside the band"
       else
-        if tl < 0
-          echo "settle.time_ns = nan"
+        if tl lt 0
+          echo "time_ns = nan"
           echo "$fig = nan"
         else
           let ts = (tl - $te) * 1e9
-          echo "settle.time_ns = $&ts"
+          echo "time_ns = $&ts"
           echo "$fig = $&ts"
         end
       end
@@ -113,10 +113,10 @@ else
     let vb400 = -1e9
     meas tran vb400 find v(xcore.vb_src) at=4.4u
     if vb400 = -1e9
-      echo "settle.vbsrc_err_uv = nan"
+      echo "vbsrc_err_uv = nan"
     else
       let err = (vb400 - $vb1023) * 1e6
-      echo "settle.vbsrc_err_uv = $&err"
+      echo "vbsrc_err_uv = $&err"
     end
   end
 end

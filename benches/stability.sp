@@ -41,13 +41,13 @@ foreach code 0 512 1023
   let ph = -1e9
   meas ac fu when tdb=0 fall=1
   meas ac ph find tph at=fu
-  if fu > 0 & ph > -1e8
+  if fu gt 0 & ph gt -1e8
     let pm = 180 + ph
     let fumhz = fu / 1e6
-    echo "stability.amp_pm_deg = $&pm"
-    echo "stability.amp_ugf_mhz_code$code = $&fumhz"
+    echo "amp_pm_deg = $&pm"
+    echo "amp_ugf_mhz_code$code = $&fumhz"
   else
-    echo "stability.amp_pm_deg = nan"
+    echo "amp_pm_deg = nan"
   end
   alter @i.xcore.istb_amp[acmag] = 0
   destroy all

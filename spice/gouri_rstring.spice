@@ -16,7 +16,8 @@
 * edge units' surroundings like the inner ones' when drawn; it carries no current.
 .subckt gouri_rstring TOP BOT TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10
 + TAP11 TAP12 TAP13 TAP14 TAP15 VSS
-XRDT TOP   TOP   VSS sky130_fd_pr__res_high_po w=2.85 l=3.13  $ dummy, top end
+* dummy, top end: shorted on itself, carries nothing
+XRDT TOP   TOP   VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XR15 TOP   TAP15 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XR14 TAP15 TAP14 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XR13 TAP14 TAP13 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
@@ -33,5 +34,6 @@ XR3  TAP4  TAP3  VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XR2  TAP3  TAP2  VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XR1  TAP2  TAP1  VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XR0  TAP1  BOT   VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRDB BOT   BOT   VSS sky130_fd_pr__res_high_po w=2.85 l=3.13  $ dummy, bottom end
+* dummy, bottom end: shorted on itself, carries nothing
+XRDB BOT   BOT   VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 .ends

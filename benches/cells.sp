@@ -1,0 +1,131 @@
+gouri cells bench: 64 unit currents of gouri_iarray into 0.400 V, unit sigma and mean
+* The sign-off tool puts the corner header (models, .temp, .param vdd, seed) ahead of this
+* deck and supplies the listed cell gouri_iarray; the .include below is for own runs.
+* Prints cells.sigma_pct (sample sigma of the 64 currents over their mean, %) and
+* cells.mean_ua; either is nan when the operating point or a sanity check fails.
+* Bias for now (the lead will feed VB_SRC and VB_CAS from gouri_bias later):
+*   VB_SRC: a replica cell of the array's sizes, diode-connected at its cascode drain
+*           (low-voltage cascode mirror) and fed Iu = 2 uA; its source units see the
+*           same Vds as the array's, so the mirror ratio is 1 to within the cascodes'
+*           output conductance (the replica drain sits at VB_SRC, the cells at 0.400 V).
+*   VB_CAS: one diode-connected source unit (W/L a quarter of a cell's) fed 1.9 uA:
+*           Vgs = Vth + about 1.9 Vov of the cell, inside the headroom window (source
+*           Vds >= Vov + 40 mV, cascode Vds >= Vdsat + 40 mV) at all four corners.
+.include ../spice/gouri_iarray.spice
+
+VDD vdd 0 {vdd}
+* unit current Iu
+IREF vdd vb_src dc 2u
+* replica: four source units and a cascode of the array's sizes (gouri_iarray)
+XRS0 rcs vb_src 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XRS1 rcs vb_src 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XRS2 rcs vb_src 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XRS3 rcs vb_src 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XRC vb_src vb_cas rcs 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascode bias: 0.95 Iu into one source unit centres VB_CAS in the headroom window at ss_hot
+ICAS vdd vb_cas dc 1.9u
+XRD vb_cas vb_cas 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=20
+
+XARR 0 vb_src vb_cas
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
++ c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
++ c32 c33 c34 c35 c36 c37 c38 c39 c40 c41 c42 c43 c44 c45 c46 c47
++ c48 c49 c50 c51 c52 c53 c54 c55 c56 c57 c58 c59 c60 c61 c62 c63
++ gouri_iarray
+VC0 c0 0 dc 0.4
+VC1 c1 0 dc 0.4
+VC2 c2 0 dc 0.4
+VC3 c3 0 dc 0.4
+VC4 c4 0 dc 0.4
+VC5 c5 0 dc 0.4
+VC6 c6 0 dc 0.4
+VC7 c7 0 dc 0.4
+VC8 c8 0 dc 0.4
+VC9 c9 0 dc 0.4
+VC10 c10 0 dc 0.4
+VC11 c11 0 dc 0.4
+VC12 c12 0 dc 0.4
+VC13 c13 0 dc 0.4
+VC14 c14 0 dc 0.4
+VC15 c15 0 dc 0.4
+VC16 c16 0 dc 0.4
+VC17 c17 0 dc 0.4
+VC18 c18 0 dc 0.4
+VC19 c19 0 dc 0.4
+VC20 c20 0 dc 0.4
+VC21 c21 0 dc 0.4
+VC22 c22 0 dc 0.4
+VC23 c23 0 dc 0.4
+VC24 c24 0 dc 0.4
+VC25 c25 0 dc 0.4
+VC26 c26 0 dc 0.4
+VC27 c27 0 dc 0.4
+VC28 c28 0 dc 0.4
+VC29 c29 0 dc 0.4
+VC30 c30 0 dc 0.4
+VC31 c31 0 dc 0.4
+VC32 c32 0 dc 0.4
+VC33 c33 0 dc 0.4
+VC34 c34 0 dc 0.4
+VC35 c35 0 dc 0.4
+VC36 c36 0 dc 0.4
+VC37 c37 0 dc 0.4
+VC38 c38 0 dc 0.4
+VC39 c39 0 dc 0.4
+VC40 c40 0 dc 0.4
+VC41 c41 0 dc 0.4
+VC42 c42 0 dc 0.4
+VC43 c43 0 dc 0.4
+VC44 c44 0 dc 0.4
+VC45 c45 0 dc 0.4
+VC46 c46 0 dc 0.4
+VC47 c47 0 dc 0.4
+VC48 c48 0 dc 0.4
+VC49 c49 0 dc 0.4
+VC50 c50 0 dc 0.4
+VC51 c51 0 dc 0.4
+VC52 c52 0 dc 0.4
+VC53 c53 0 dc 0.4
+VC54 c54 0 dc 0.4
+VC55 c55 0 dc 0.4
+VC56 c56 0 dc 0.4
+VC57 c57 0 dc 0.4
+VC58 c58 0 dc 0.4
+VC59 c59 0 dc 0.4
+VC60 c60 0 dc 0.4
+VC61 c61 0 dc 0.4
+VC62 c62 0 dc 0.4
+VC63 c63 0 dc 0.4
+
+.control
+set num_threads=1
+* nan unless the operating point exists (a failed op leaves the const plot current) and
+* every current and the replica gate are in range (a fallen-back op can be nonsense)
+set sig = nan
+set avg = nan
+op
+strcmp noop $curplot const
+if $noop ne 0
+  let cur = vector(64)
+  let k = 0
+  dowhile k lt 64
+    set kk = "$&k"
+    let cur[k] = -i(vc$kk)
+    let k = k + 1
+  end
+  * sample standard deviation (n - 1) of the 64 currents
+  let n = length(cur)
+  let m = mean(cur)
+  let sd = sqrt(mean((cur - m)^2) * n / (n - 1))
+  let ok = (vecmin(cur) gt 1u) and (vecmax(cur) lt 4u) and (v(vb_src) gt 0.3) and (v(vb_src) lt 1.3)
+  if ok
+    let sigpct = 100 * sd / m
+    let meanua = m / 1u
+    set sig = "$&sigpct"
+    set avg = "$&meanua"
+  end
+end
+echo "sigma_pct = $sig"
+echo "mean_ua = $avg"
+.endc
+.end

@@ -1,0 +1,72 @@
+GOURI glitch: the major carry 511 to 512 and back, through the logic
+* Project row carry_glitch (second review, case 1): the error of the output
+* against its new static level, averaged over the 500 ns sample that follows
+* the clock edge, stays within 0.25 LSB on the major carry both ways.
+* A decoder hazard after the register (up to 31 cells switching to DUMP and
+* back) would put about 3 LSB into that average. GOURI decodes ahead of the
+* register, so T and S leave from flip-flops on one edge; what is left is the
+* switches' and drivers' charge and the 1-LSB settling itself.
+* Static levels: operating points at codes 511 and 512, drives held static.
+* Transient: 511 registered from 1 us, 512 at 4 us, 511 at 8 us (2 MHz clock).
+* Prints glitch.mean_err_lsb twice (up, then down), glitch.area_lsb_ns (up).
+.include benches/common/dut.inc
+Vdd VDD 0 {vdd}
+.param t0=1u tclk=500n
+Vclk CLK 0 PULSE(0 {vdd} {t0} 50p 50p {tclk/2} {tclk})
+Vrst RST_N 0 PWL(0 0 200n 0 210n {vdd})
+Vstatic STATIC 0 {vdd}
+* code = static part (operating points) + sequence (zero at t = 0)
+Vcode_dc CODE cseq dc 511
+Vcode_seq cseq 0 PWL(0 0 3.75u 0 3.7501u 1 7.75u 1 7.7501u 0)
+.control
+set num_threads=1
+save vout
+set v511 = nan
+set v512 = nan
+alter vcode_dc dc = 512
+set prev = "$curplot"
+op
+strcmp same "$curplot" "$prev"
+if $same ne 0
+  let t = v(vout)
+  set v512 = "$&t"
+end
+alter vcode_dc dc = 511
+set prev = "$curplot"
+op
+strcmp same "$curplot" "$prev"
+if $same ne 0
+  let t = v(vout)
+  set v511 = "$&t"
+end
+alter vstatic dc = 0
+set prev = "$curplot"
+tran 0.1n 8.6u 0 0.5n
+strcmp same "$curplot" "$prev"
+strcmp b1 "$v511" "nan"
+strcmp b2 "$v512" "nan"
+if $same = 0 | $b1 = 0 | $b2 = 0
+  echo "mean_err_lsb = nan"
+  echo "mean_err_lsb = nan"
+else
+  let lsb = 0.41565 / 425
+  let eup = v(vout) - $v512
+  let edn = v(vout) - $v511
+  let aup = -1e9
+  let adn = -1e9
+  meas tran aup integ eup from=4u to=4.5u
+  meas tran adn integ edn from=8u to=8.5u
+  if aup = -1e9 | adn = -1e9
+    echo "mean_err_lsb = nan"
+    echo "mean_err_lsb = nan"
+  else
+    let mup = abs(aup) / 500n / lsb
+    let mdn = abs(adn) / 500n / lsb
+    let areaup = aup / lsb * 1e9
+    echo "mean_err_lsb = $&mup"
+    echo "mean_err_lsb = $&mdn"
+    echo "area_lsb_ns = $&areaup"
+  end
+end
+.endc
+.end
