@@ -52,5 +52,50 @@ foreach code 0 512 1023
   alter @i.xcore.istb_amp[acmag] = 0
   destroy all
 end
+* --- bias loops of gouri_bias at code 1023 (every cell on, the array's real load)
+alter vcode dc = 1023
+foreach lp vi src cas
+  alter @v.xcore.xbias.vstb_{$lp}[acmag] = 1
+  alter @i.xcore.xbias.istb_{$lp}[acmag] = 0
+  ac dec 40 10 1g
+  set p1 = "$curplot"
+  let vx = v(xcore.xbias.px_{$lp})
+  let ii = i(v.xcore.xbias.vstb_{$lp})
+  alter @v.xcore.xbias.vstb_{$lp}[acmag] = 0
+  alter @i.xcore.xbias.istb_{$lp}[acmag] = 1
+  ac dec 40 10 1g
+  let vx2 = v(xcore.xbias.px_{$lp})
+  let ii2 = i(v.xcore.xbias.vstb_{$lp})
+  let tl = -1 / (1 - 1 / (2 * ({$p1}.ii * vx2 - {$p1}.vx * ii2) + {$p1}.vx + ii2))
+  let tdb = db(tl)
+  let tph = cph(tl) * 180 / pi
+  let fu = -1
+  let ph = -1e9
+  meas ac fu when tdb=0 fall=1
+  meas ac ph find tph at=fu
+  if fu gt 0 & ph gt -1e8
+    let pm = 180 + ph
+    let fumhz = fu / 1e6
+    echo "bias_pm_deg = $&pm"
+    echo "bias_pm_deg_{$lp} = $&pm"
+    echo "bias_ugf_mhz_{$lp} = $&fumhz"
+  else
+    echo "bias_pm_deg = nan"
+  end
+  alter @i.xcore.xbias.istb_{$lp}[acmag] = 0
+  destroy all
+end
+* --- output noise density at 100 kHz, code 1023 (R6): every source in the
+* circuit, the bias chain's included, referred to VOUT
+alter vcode dc = 1023
+noise v(vout) vref lin 3 99k 101k
+setplot noise1
+let nd = onoise_spectrum[1] * 1e9
+let fq = frequency[1]
+if fq gt 99.9k & fq lt 100.1k
+  echo "noise_nv_1023 = $&nd"
+else
+  echo "noise_nv_1023 = nan"
+end
 .endc
 .end

@@ -8,8 +8,8 @@ N_CELLS = 63  # thermometer cells; cell 63 of the array feeds the string
 
 # Lead capacitor across R_FB (cap_mim_m3_1, about 2 fF/um^2): cancels the
 # R_FB x C_SUM pole at code 1023, where C_SUM is largest (R7).
-C_LEAD_W = 20
-C_LEAD_L = 20
+C_LEAD_W = 38.7
+C_LEAD_L = 38.7
 
 
 def main():

@@ -44,3 +44,32 @@ Figures name the scratch run or bench that showed them.
 11. **Figure names.** The sign-off tool reads `NAME = number` and judges it as
     `BENCH.NAME`; benches that printed `BENCH.NAME = number` gave no figure.
     Fix: benches print the name alone.
+
+## Output amplifier (gouri_amp)
+
+Figures from the block's scratch benches (loop gain by Tian's method, a
+full-scale step, .noise), with R_FB, C_LEAD, C_SUM 0.2 to 1.8 pF and
+10 kohm || 10 pF, at the four corners.
+
+12. **Gain stuck at 59 to 62 dB.** The 10 kohm load holds the output stage to
+    25 to 28 dB at VOUT = 1.4 V; an lvt PMOS output source had 110 to 150 uS
+    of output conductance at 0.31 V Vds, and the uncascoded lvt pair's 1.4 to
+    1.6 uS held the first stage to 39 dB. Fix: regular-Vt PMOS for the bias
+    mirror and output source (34 uS), an lvt NMOS mirror at L = 4 um, and lvt
+    PMOS cascodes on the pair gated at VSS. A0 is now 71.6 to 82.8 dB; it
+    stays below the 74 dB target at ss_hot, VOUT = 1.4 V (71.6 dB), still open.
+13. **Slew 6.5 V/us at ss_hot with 6 um cascodes.** When SUM collapses on a
+    rising step, the cascode needs more source-gate voltage at the full 30 uA,
+    squeezing the conducting pair device into triode; the tail split about
+    23/6 uA instead of switching. Fix: 12 um cascodes, 9.3 V/us or more.
+14. **Dropping the mirror-side cascode gave 7 to 9 mV of systematic offset**
+    (tried as a fix for 13): the pair's devices then sit at different Vds.
+    Rejected; both cascodes stay.
+15. **C_LEAD = 6 pF settled in 360 to 385 ns.** The output answers a step of
+    the cells' current with the time constant R_FB C_LEAD (48 ns), and
+    0.5 LSB needs about 7.6 of them. Fix: C_LEAD = 3 pF (24 ns): 168 to 306 ns.
+16. **A 4.6 kohm nulling resistor (raised for ff_cold) gave 36 degrees at
+    ss_cold, code 0:** its zero flattened the loop gain from 10 to 30 MHz and
+    moved the crossover to 45 MHz. Fix: 3.4 kohm with Cc = 1.92 pF.
+17. **A single 1200 um wide PMOS found no model bin** ("could not find a valid
+    modelname"). Fix: wide devices are written with fingers (nf).
