@@ -55,16 +55,29 @@ end
 * --- bias loops of gouri_bias at code 1023 (every cell on, the array's real load)
 alter vcode dc = 1023
 foreach lp vi src cas
+  * x, the probe's driving side: RB (V-to-I feedback node), O1 (replica
+  * amplifier's output), VB_CAS (the buffer's output, a port of gouri_bias)
+  strcmp isvi "$lp" "vi"
+  strcmp issrc "$lp" "src"
+  if $isvi = 0
+    set xn = xcore.xbias.rb
+  else
+    if $issrc = 0
+      set xn = xcore.xbias.o1
+    else
+      set xn = xcore.vb_cas
+    end
+  end
   alter @v.xcore.xbias.vstb_{$lp}[acmag] = 1
   alter @i.xcore.xbias.istb_{$lp}[acmag] = 0
   ac dec 40 10 1g
   set p1 = "$curplot"
-  let vx = v(xcore.xbias.px_{$lp})
+  let vx = v($xn)
   let ii = i(v.xcore.xbias.vstb_{$lp})
   alter @v.xcore.xbias.vstb_{$lp}[acmag] = 0
   alter @i.xcore.xbias.istb_{$lp}[acmag] = 1
   ac dec 40 10 1g
-  let vx2 = v(xcore.xbias.px_{$lp})
+  let vx2 = v($xn)
   let ii2 = i(v.xcore.xbias.vstb_{$lp})
   let tl = -1 / (1 - 1 / (2 * ({$p1}.ii * vx2 - {$p1}.vx * ii2) + {$p1}.vx + ii2))
   let tdb = db(tl)
@@ -85,9 +98,29 @@ foreach lp vi src cas
   alter @i.xcore.xbias.istb_{$lp}[acmag] = 0
   destroy all
 end
+* --- input tails' headroom (R3): Vds - Vdsat of each amplifier's tail device,
+* at code 0 (the output amplifier's inputs at 0.400 V)
+alter vcode dc = 0
+set prev = "$curplot"
+op
+strcmp same "$curplot" "$prev"
+if $same = 0
+  echo "tail_headroom_amp_v = nan"
+else
+  let hd = abs(@m.xcore.xamp.xpt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xamp.xpt1.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "tail_headroom_amp_v = $&hd"
+  let hd = abs(@m.xcore.xbias.xpt1_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbias.xpt1_0.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "tail_headroom_vi_v = $&hd"
+  let hd = abs(@m.xcore.xbias.xpt2_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbias.xpt2_0.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "tail_headroom_a2_v = $&hd"
+  let hd = abs(@m.xcore.xbias.xnct0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbias.xnct0.msky130_fd_pr__nfet_01v8[vdsat])
+  echo "tail_headroom_cas_v = $&hd"
+end
+destroy all
 * --- output noise density at 100 kHz, code 1023 (R6): every source in the
 * circuit, the bias chain's included, referred to VOUT
 alter vcode dc = 1023
+alter @vref[acmag] = 1
 noise v(vout) vref lin 3 99k 101k
 setplot noise1
 let nd = onoise_spectrum[1] * 1e9

@@ -73,3 +73,76 @@ full-scale step, .noise), with R_FB, C_LEAD, C_SUM 0.2 to 1.8 pF and
     moved the crossover to 45 MHz. Fix: 3.4 kohm with Cc = 1.92 pF.
 17. **A single 1200 um wide PMOS found no model bin** ("could not find a valid
     modelname"). Fix: wide devices are written with fingers (nf).
+
+## Bias generator (gouri_bias)
+
+Figures from the block's scratch benches (operating point, Tian loop gains,
+a 63-cell kick, supply ramp, .noise), with the 64-cell array as load, at the
+four corners.
+
+18. **Kit length limit.** A decap with L = 30 um found no model bin (kit L is at
+    most 20.2 um). Fix: MOS capacitors with L <= 20 um.
+19. **A PMOS of the same W/L is not the same current.** A coarse-stack PMOS of
+    W 17.6 / L 8 gave 24 % less than the W/L-equivalent unit, so the coarse
+    VB_SRC level was off and the VB_SRC loop saturated. Fix: every mirror
+    output is a number of one unit (W 8, L 4).
+20. **Two current references that don't track.** The follower was biased from
+    IBIAS, the coarse stack from Iu; their ratio moves with the resistor corner,
+    and VB_SRC was 10 mV off at ss, outside the trim range. Fix: the coarse path
+    and the follower's sink derive from Iu.
+21. **A loop probe inside a Miller loop.** A probe between the V-to-I's first
+    stage and its second cut the Miller minor loop as well: margins of 345 to
+    369 degrees. Fix: the probe sits at the amplifier's input (RB).
+22. **V-to-I right-half-plane zero.** The second stage's gm over C_c put a zero
+    near the unity-gain frequency: 7 degrees. Fix: a nulling resistor and a
+    re-sized pair and C_c.
+23. **Replica amplifier's Miller zero.** A2's pair in strong inversion (4 uS)
+    put a zero near 110 kHz: 41 to 57 degrees. Fix: a wider pair, and its
+    compensation into the replica cascodes' source QS (Ahuja) instead of D.
+24. **Start-up of about 45 us.** With a five-transistor A2, O1 could not rise
+    above the tail node, which follows D; D first swings to about 1.8 V because
+    the copy conducts before VB_SRC is up. Fix: a rail-to-rail current-mirror
+    output on A2, compensation into QS, a clamp on D gated from R_bias's tap
+    60, and a start-up floor on O1.
+25. **A kick echo of 100 to 380 uV lasting microseconds.** The slow VB_SRC loop
+    integrated the kick's net charge, from three sources: a lone NMOS follower
+    sinks slowly (fix: a class-AB follower pair); the followers' gate coupling
+    reached the slow node VB0 (fix: 9 pF on G2, 5 pF on G2P); the replica's
+    curvature rectified the +-50 mV kick (fix: a 0.75 us RC on the replica's
+    gates, which halved the tail).
+26. **An AC-coupled adaptive sink** left a 380 uV tail (its gate node's 0.5 us
+    time constant). Dropped.
+27. **VB_CAS buffer load too narrow.** A PMOS load of W/L 0.5 needed 1.5 V of
+    Vsg at ss_cold, so the input device went into triode and VB_CAS sat 54 mV
+    low. Fix: load W/L 4.
+28. **One unit diode for VB_CAS** left 2 to 6 mV of window margin at ss_cold:
+    its temperature slope runs against the windows'. Fix: a cell-density diode
+    plus 2 Iu through 108 Ru.
+29. **A resistor sink in the class-AB branch** (tried for noise) does not track
+    Iu, and moved the coarse level by up to 44 % at ss_cold. Reverted.
+30. **res_xhigh_po in the first cut.** Three resistors (the V-to-I's nulling
+    resistor, the replica gate filter, the trim degeneration) were res_xhigh_po,
+    which ngspice models without its temperature coefficient (tool notes). Fix:
+    res_high_po of the same resistance at tt (w = 0.35 um: 58.3, 43.6 and
+    497 um long, values read from a one-resistor operating point).
+31. **Bench: `wrdata` with a missing node keeps the old file, and `meas` does
+    not run on a noise analysis.** Fix: check output times; index the noise
+    vector directly.
+32. **Bench: .noise needs an AC value on its input source.** With none, ngspice
+    reported "Too many iterations without convergence" and aborted the noise
+    run. Fix: the stability bench gives VREF an AC magnitude before .noise.
+
+### VB_SRC noise: the budget is missed (attempt 1)
+
+The budget (Budgets, noise) is 150 nV/rtHz at the output at 100 kHz, code 1023.
+63 on cells turn VB_SRC's noise into output noise with the gain
+63 gm_cell R_FB (gm_cell 17 to 28 uS: about 10 V/V), so VB_SRC may carry about
+10 nV/rtHz. The first cut's VB_SRC carries 114 to 165 nV/rtHz at 100 kHz (the
+class-AB follower's bias branch about 130 at tt, the coarse stack about 55, the
+V-to-I about 35), 1.35 to 1.7 uV/rtHz at the output. Two floors stand under any
+fix: R_bias's own thermal noise is about 10 nV/rtHz on VB_SRC, and the
+followers' gates sit on diode nodes of 20 to 40 kohm. Attempt 1: 50 pF on NU and
+50 pF on VB0 took tt from 150 to 111 nV/rtHz and start-up from 17 to 32-37 us;
+not kept. What remains is a filter below about 30 kHz ahead of the follower
+(about 200 pF, with a start-up bypass so that power_up holds) or about ten times
+the bias-stack current. Still open, on the pending list.
