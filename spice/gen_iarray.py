@@ -45,8 +45,8 @@ HEADER = """\
 *        C0..C62 the thermometer cells through gouri_sw, C63 the bottom of the string).
 * Cell i: source units XS<i>_0..XS<i>_3 (separate instances, each its own mismatch draw),
 *         inner node CS<i>, cascode XC<i>.
-* Main figures, drains at 0.400 V, bias as in benches/cells.sp (scratch decks in
-* /tmp/gouri_array: cells_<corner>_s<seed>.sp for sigma, cell_op_<corner>.sp for the rest):
+* Main figures, drains at 0.400 V, bias as in benches/cells.sp (design-time decks not
+* kept in the project; the cells bench gives the current sigma at each corner):
 *   unit-current sigma, seeds 1..4:  tt 0.23 0.24 0.26 0.31 %   ss_cold 0.26 0.28 0.30 0.36 %
 *                                    ss_hot 0.20 0.21 0.23 0.28 %   ff_cold 0.27 0.29 0.31 0.37 %
 *   source Vov (Vgs - Vth):  tt 0.178  ss_cold 0.137  ss_hot 0.219  ff_cold 0.134 V

@@ -15,7 +15,7 @@
 * 500 uA over corners and output level).
 * Budgets: pair 111 um^2 a device (sigma(Vos) of the pair 1.46 mV with
 * 10.9 mV.um), mirror load 32 um^2 a device, amplifier's own current 40 uA.
-* Loop figures (scratch benches /tmp/gouri_amp: stb.sp, settle.sp, noise.sp) with
+* Loop figures (the block's design-time benches, not kept in the project) with
 * R_FB = 16 Ru, C_LEAD 3 pF across it, C_SUM 0.2 to 1.8 pF and 10 kohm || 10 pF,
 * over tt, ss_cold, ss_hot, ff_cold and codes 0, 512, 1023: phase margin 61.5 to
 * 90 degrees (61.5 at ff_cold, code 1023); loop unity-gain frequency 8.1 MHz at

@@ -28,9 +28,11 @@
 *   Vstb_vi  RB -> RBX  (V-to-I feedback node to the pair's gate),  Istb_vi into RB
 *   Vstb_src O1 -> O1X  (replica amplifier output to the trim gate), Istb_src into O1
 *   Vstb_cas VB_CAS -> CASF (buffer output to its inverting input), Istb_cas into VB_CAS
-* Main figures, four corners tt / ss_cold / ss_hot / ff_cold, array as load, cell drains
-* at 0.400 V (scratch benches in /tmp/gouri_bias: fin_op_*, stbfin_*, kickfin_*, upfin_*,
-* noisefin_*):
+* Main figures (first cut, before three res_xhigh_po became res_high_po; the stability,
+* settle and power_up benches give the current ones), four corners tt / ss_cold /
+* ss_hot / ff_cold, array as load, cell drains
+* at 0.400 V (the block's design-time benches: operating point, loop gains, kick,
+* supply ramp, noise; not kept in the project):
 *   I_ref - VREF/R_bias:      -0.004 / -0.004 / -0.006 / -0.002 %
 *   cell - I_ref/5:           +0.004 / +0.009 / -0.005 / +0.007 %
 *   VB_SRC:                   0.704 / 0.741 / 0.686 / 0.728 V

@@ -7,7 +7,7 @@
 * the other one has risen past the gate threshold, so on every edge both switches are
 * on for a moment and the cell's drain node C is never left floating; a plain
 * inverter pair (T, inv, inv) crosses at 0.21 V on T rising: both switches off for a moment.
-* Main figures (scratch deck /tmp/gouri_array/drv_tt.sp, tt, T a 0.2 ns edge through two
+* Main figures (a design-time deck not kept in the project, tt, T a 0.2 ns edge through two
 * inv_1, driving gouri_sw and cell 0 of gouri_iarray): ON/ONB cross at 1.50 V on T rising
 * and 1.53 V on T falling, 0.10 and 0.08 ns after T passes 0.9 V; both gates above 0.9 V
 * for 35 to 45 ps an edge. One cell turning on puts 6.2 fC into SUM beyond the ideal

@@ -4,7 +4,7 @@
 * gouri_drv; the source node C is the cell's cascode drain.
 * Ports: VDD (supply, unused inside: kept for the common driver/switch interface), VSS
 *        (body), C (cell), ON, ONB (gates), SUM (summing node), DUMP (= VDD).
-* Main figures (scratch decks /tmp/gouri_array/sw_<corner>.sp, swf_<corner>_10meg.sp):
+* Main figures (design-time decks not kept in the project):
 *   on drop at 2.4 uA: ss_cold 4.1 mV (budget 10 mV), ss_hot 5.7 mV, tt 3.6 mV
 *   capacitance on SUM, ss_cold: switch alone 3.1 fF on, 0.73 fF off; with a gouri_iarray
 *   cell behind it at 10 MHz, on: tt 13.6, ss_cold 13.2, ss_hot 18.6, ff_cold 11.6 fF
