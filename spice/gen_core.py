@@ -11,6 +11,14 @@ N_CELLS = 63  # thermometer cells; cell 63 of the array feeds the string
 C_LEAD_W = 38.7
 C_LEAD_L = 38.7
 
+# Tap filter ahead of the amplifier's + input: two R_FB blocks in series (32 Ru,
+# the same unit as R_FB) and C_VP to VSS, so that a carry's tap step reaches VOUT
+# with the time constant R_FB C_LEAD of its cell-current step and the two cancel
+# (second review, case 1: carry_glitch). C_VP = R_FB C_LEAD / (32 Ru + the
+# tree's and string's source resistance, about 4 kohm at tt).
+C_VP_W = 23.3
+C_VP_L = 23.3
+
 
 def main():
     s_ports = " ".join(f"S{i}" for i in range(4))
@@ -46,7 +54,11 @@ def main():
         w(f"XSB{i} SB{i} VSS VSS VDD VDD SD{i} sky130_fd_sc_hd__inv_1")
     w(f"XMUX C63 {taps} SD0 SD1 SD2 SD3 SB0 SB1 SB2 SB3 VP VSS gouri_tmux")
     w("* output amplifier: + on the tap, - on SUM through the stability probe")
-    w("XAMP VDD VSS VP INN VOUT IB_AMP gouri_amp")
+    w("* tap filter: 32 Ru (two R_FB blocks) and C_VP, time constant R_FB C_LEAD")
+    w("XRVP1 VP VPM VSS gouri_rfb")
+    w("XRVP2 VPM VPF VSS gouri_rfb")
+    w(f"XCVP VPF VSS sky130_fd_pr__cap_mim_m3_1 w={C_VP_W} l={C_VP_L}")
+    w("XAMP VDD VSS VPF INN VOUT IB_AMP gouri_amp")
     w("Vstb_amp SUM INN dc 0 ac 0")
     w("Istb_amp 0 SUM dc 0 ac 0")
     w("XRFB VOUT SUM VSS gouri_rfb")
