@@ -42,7 +42,7 @@ test: all
 	done; exit $$rc
 
 # The whole circuit at the typical corner, each bench once, printing its figures.
-SIM_BENCHES := carries settle stability power_up offset power cells ramp
+SIM_BENCHES := carries settle stability power_up offset power cells glitch ramp
 sim: all
 	@for b in $(SIM_BENCHES); do \
 	  signoff sim signoff/gouri.toml $$b --corner tt || exit 1; \

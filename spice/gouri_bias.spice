@@ -70,14 +70,17 @@ XPB1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPB2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 *
-* ---- V-to-I amplifier. Tail 1 uA (two units). Pair pfet_01v8_lvt W/L 4 in weak
+* ---- V-to-I amplifier. Tail 1 uA (two units). Pair pfet_01v8_lvt W/L 49 in weak
 * ---- inversion (gm about 12 uS): a plain pfet (|Vth| 1.05 V) has no tail headroom at
 * ---- 0.416 V input and 1.71 V. VREF on the diode side, RB (through the probe) on the
 * ---- output side: RB up -> OV down -> PG up -> less current into R_bias.
 XPT1_0 TV VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPT1_1 TV VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
-XV1A OVA VREF TV TV sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-XV1B OV RBX TV TV sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+* pair: 111 um^2 a device (as the output amplifier's): its offset moves I_ref and so
+* the whole full scale (second review, case 2: at 16 um^2 a device the offset run's
+* span error had a sigma of 13.7 LSB, tt, 30 draws); W/L 49 keeps it in weak inversion
+XV1A OVA VREF TV TV sky130_fd_pr__pfet_01v8_lvt w=74 l=1.5 nf=2 ad=10.73 as=21.46 pd=74.58 ps=149.16
+XV1B OV RBX TV TV sky130_fd_pr__pfet_01v8_lvt w=74 l=1.5 nf=2 ad=10.73 as=21.46 pd=74.58 ps=149.16
 * load W/L 1/8, L = 16: strong inversion, low gm, so its noise stays below the pair's
 XV2A OVA OVA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16
 XV2B OV OVA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16
@@ -93,36 +96,42 @@ XPL0 PG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPL1 PG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPL2 PG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPL3 PG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
-* Miller C_c 16 pF with a 59 kohm nulling resistor (res_high_po, 167 squares; res_xhigh_po
-* is kept out of the design: ngspice loses its temperature coefficient): unity gain 0.26-1.2 MHz,
-* PM >= 78 deg over the corners (the loop has the gain gm_p R_bias, about 3, after PG)
+* Miller C_c 24 pF (110 x 110 um) with a 59 kohm nulling resistor (res_high_po, 167
+* squares; res_xhigh_po is kept out of the design: ngspice loses its temperature
+* coefficient). 16 pF was enough until the mirror's units grew to W 16 L 8: their gate
+* capacitance on PG took the loop from 83 to 60 degrees (stability, tt); at 24 pF,
+* 70 degrees and 0.17 MHz (stability, tt). The loop has the gain gm_p R_bias, about 3,
+* after PG.
 XRC PG PGC VSS sky130_fd_pr__res_high_po w=0.35 l=58.3
-XCC PGC OV sky130_fd_pr__cap_mim_m3_1 w=90 l=90
+XCC PGC OV sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 *
-* ---- PMOS Iu mirror on PG: unit W/L 2, L = 4 (Vov about 0.25 V, PG >= 0.42 V at ss_cold
-* ---- leaves the second stage in saturation). I_ref: five units into RB.
-XPR0 RB PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPR1 RB PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPR2 RB PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPR3 RB PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPR4 RB PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- PMOS Iu mirror on PG: unit W/L 2, W 16 L 8 (Vov about 0.25 V, PG >= 0.42 V at
+* ---- ss_cold leaves the second stage in saturation). 128 um^2 a unit: the I_ref and
+* ---- copy groups' mismatch moves the whole full scale (second review, case 2: W 8 L 4
+* ---- left a span sigma of 10.2 LSB, tt, 30 draws). Every output is the same unit, so
+* ---- the coarse stack's ratio to I_ref holds. I_ref: five units into RB.
+XPR0 RB PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPR1 RB PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPR2 RB PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPR3 RB PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPR4 RB PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * copy: five units into the replica drain D; D is held at 0.401 V, RB at 0.416 V
-XPC0 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPC1 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPC2 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPC3 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPC4 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPC0 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPC1 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPC2 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPC3 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPC4 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * coarse VB_SRC stack current, 4 Iu (G2 at 1.28-1.42 V: Vsd >= 0.29 V)
-XPU0 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPU1 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPU2 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPU3 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPU0 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPU1 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPU2 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPU3 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * NU: Iu into an NMOS diode, the reference of the G2P sink
-XPN NU PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPN NU PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNU NU NU VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4
 * VB_CAS reference current, 2 Iu
-XPV0 VC0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPV1 VC0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPV0 VC0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPV1 VC0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 *
 * ---- R_bias: 85 units of the string's Ru in series (separate instances, body to VSS),
 * ---- RB at the top, VSS at the bottom. rbK is K units above VSS: rb82 = 0.401 V is
