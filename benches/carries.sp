@@ -5,6 +5,8 @@ GOURI carries: the 63 MSB carries, code 16j-1 to 16j, codes held static
 * end points, (VOUT(1023) - VOUT(0)) / 1023.
 * Prints carries.step_lsb once a carry (63 lines), carries.lsb_mv, and the end
 * points carries.vout0_v and carries.vout1023_v. A failed point prints nan.
+* Beside them, at code 1023, cell 0's headroom: carries.src_headroom_v and
+* carries.cas_headroom_v (Vds - Vdsat) and carries.switch_drop_mv.
 .include benches/common/dut.inc
 Vdd VDD 0 {vdd}
 Vcode CODE 0 0
@@ -33,6 +35,14 @@ strcmp same "$curplot" "$prev"
 if $same ne 0
   let t = v(vout)
   set v1023 = "$&t"
+  * cell 0's headroom at code 1023 (every cell on, SUM at 0.4 V): Vds - Vdsat of
+  * a source unit and of the cascode, and the switch's drop (error budget)
+  let hd = @m.xcore.xarr.xs0_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xarr.xs0_0.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "src_headroom_v = $&hd"
+  let hd = @m.xcore.xarr.xc0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xarr.xc0.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "cas_headroom_v = $&hd"
+  let hd = @m.xcore.xs0.xon.msky130_fd_pr__nfet_01v8[vds] * 1000
+  echo "switch_drop_mv = $&hd"
 end
 strcmp bad0 "$v0" "nan"
 strcmp bad1 "$v1023" "nan"

@@ -146,3 +146,37 @@ followers' gates sit on diode nodes of 20 to 40 kohm. Attempt 1: 50 pF on NU and
 not kept. What remains is a filter below about 30 kHz ahead of the follower
 (about 200 pF, with a start-up bypass so that power_up holds) or about ten times
 the bias-stack current. Still open, on the pending list.
+
+## The whole circuit (gouri_core), through the benches at tt
+
+33. **VB_CAS's kick reached the VB_SRC loop.** On a full-scale rising step
+    VB_CAS dips about 18 mV; the replica's cascodes, gated on VB_CAS, carried
+    it to their source QS and through A2's 14.5 pF compensation capacitor to
+    O1, so the fine loop left VB_SRC 80 uV off at 400 ns and the rise settled
+    in 976 ns (settle, tt). Fix: the replica's cascode gates take VB_CAS
+    through 44 kohm and 9 pF, as their source gates take VB_SRC: 37.7 uV and
+    274 ns (settle, tt).
+34. **A carry's two halves arrived at different speeds.** At 511 to 512 the
+    tap falls 15 LSB at once while the new cell's 16 LSB reach VOUT with the
+    time constant R_FB C_LEAD (24 ns): a -12 LSB spike and a mean error of
+    0.99 LSB over the 500 ns sample (glitch, tt), at every carry, though the
+    logic switched cleanly. Fix: a tap filter ahead of the amplifier's +
+    input, 32 Ru (two R_FB blocks, the same unit) and C_VP to VSS, sized so
+    the tap step takes the same time constant: 0.09 and 0.14 LSB (glitch, tt),
+    0.14 and 0.19 LSB (glitch, ss_cold). C_VP was set in two trials (24.5 um:
+    0.19 up, 0.07 down; 22 um: 0.01 up, 0.22 down; 23.3 um kept): the rising
+    carry also carries the new cell's 6 fC turn-on charge, the falling one
+    does not.
+35. **The full scale moved with mismatch.** With the replica inside its loop
+    the follower's offset is gone (second review, case 2), but the offset
+    run's span error still had a sigma of 13.7 LSB and missed 20 LSB in 5 of
+    30 draws (offset, tt), so those draws gave no zero-code figure. Causes:
+    the V-to-I pair's offset (16 um^2 a device, about 3.9 mV: 0.9 % of
+    I_ref) and the PMOS I_ref and copy groups (W 8 L 4 units). Fix: the pair
+    at 111 um^2 a device (sigma 10.2 LSB), then the mirror unit at W 16 L 8
+    for every output (sigma 6.7 LSB, range -15.7 to 8.5 LSB; zero-code 3 sigma
+    5.0 mV; offset, tt, 30 draws).
+36. **The larger mirror cost the V-to-I loop its margin.** Four times the gate
+    area on PG took the V-to-I loop from 83 to 60 degrees (stability, tt).
+    Fix: its Miller capacitor from 16 to 24 pF: 70 degrees at tt, 61 at
+    ff_cold (stability).
