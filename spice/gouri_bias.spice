@@ -229,10 +229,12 @@ XRB84 rb1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 * ---- (the replica's curvature turned them into a 90 uV lasting VB_SRC shift).
 XRF VB_SRC VBR VSS sky130_fd_pr__res_high_po w=0.35 l=43.6
 XCF VSS VBR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=20
-* replica cascodes' gate VBCR = VB_CAS through the same 44 kohm and 9 pF: a full-scale
-* step kicks VB_CAS by about 18 mV; unfiltered, it reached A2's output O1 through QS and
-* the 14.5 pF compensation capacitor and left VB_SRC 80 uV off at 400 ns (settle, tt)
-XRFC VB_CAS VBCR VSS sky130_fd_pr__res_high_po w=0.35 l=43.6
+* replica cascodes' gate VBCR = VC0, the VB_CAS buffer's reference (not its kicked
+* output), through the same 44 kohm and 9 pF: a full-scale step kicks VB_CAS by about
+* 18 mV; on VB_CAS it reached A2's output O1 through QS and the 14.5 pF compensation
+* capacitor and left VB_SRC 80 uV off at 400 ns (settle, tt); through the filter alone,
+* still 47 uV at ff_cold (settle); from VC0, 0.06 LSB at 400 ns (settle deck, ff_cold)
+XRFC VC0 VBCR VSS sky130_fd_pr__res_high_po w=0.35 l=43.6
 XCFC VSS VBCR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=20
 XQ0_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ0_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18

@@ -180,3 +180,10 @@ the bias-stack current. Still open, on the pending list.
     area on PG took the V-to-I loop from 83 to 60 degrees (stability, tt).
     Fix: its Miller capacitor from 16 to 24 pF: 70 degrees at tt, 61 at
     ff_cold (stability).
+37. **The VB_CAS kick still reached O1 at ff_cold.** Through the 44 kohm and
+    9 pF filter of note 33, VB_CAS's dip still moved QS and O1 by about 3 mV
+    at ff_cold; O1 then relaxed with the slow loop and took VB_SRC 47 uV off at
+    400 ns: the rise settled in 1068 ns (sign-off run of commit 164d813,
+    settling failed at ff_cold). Fix: the replica cascodes' filter starts from
+    VC0, the VB_CAS buffer's reference, which the kick does not move: O1 moves
+    under 0.1 mV, 2.8 uV at 400 ns and a 217 ns rise (settle, ff_cold).
