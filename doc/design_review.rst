@@ -37,7 +37,10 @@ the replica's loop, so the buffer's offset is removed by the loop
 (``spice/gouri_bias.spice``). The offset bench takes every mismatch draw at
 code 1023 as well as at code 0; the project's own row ``full_scale_span``
 holds VOUT(1023) - VOUT(0) within 20 LSB of 1023 VREF / 425, and a draw that
-misses it gives no zero-code offset figure.
+misses it gives no zero-code offset figure. The new row found more than the
+case named: with the follower's offset inside the loop, the span still had a
+sigma of 13.7 LSB at tt, from the V-to-I pair's offset and the PMOS mirror's
+mismatch; both were enlarged (111 um^2 a pair device, W 16 L 8 mirror units).
 
 3. The bias-line buffers are feedback loops
 -------------------------------------------
@@ -49,5 +52,6 @@ and still settle, and the bias phase-margin row would not see it.
 
 Now: every loop of ``gouri_bias`` carries its own loop-gain probe, and the
 stability bench prints ``bias_pm_deg`` once for each loop (the V-to-I loop,
-the VB_SRC replica loop and the VB_CAS loop), each with the whole core as its
-load at code 1023, so the row ``bias_phase_margin`` binds on the lowest.
+the VB_SRC replica loop and the VB_CAS buffer's loop), each with the whole
+core as its load at code 1023, so the row ``bias_phase_margin`` binds on the
+lowest.
