@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Writes spice/gouri_core.spice, GOURI's top netlist: 63 switch and driver
 pairs, the string, the tree multiplexer and its inverters, the output
-amplifier with its feedback resistor and lead capacitor, the bias generator.
+amplifier with its feedback resistor, lead capacitor and tap filter, the bias
+generator.
 Run from the project root: python3 spice/gen_core.py"""
 
 N_CELLS = 63  # thermometer cells; cell 63 of the array feeds the string

@@ -17,7 +17,8 @@
 *   VB_SRC: coarse level G2 = (cell-density replica diode VB0) + Vgs of a follower
 *     replica; class-AB follower pair XF (nfet lvt, sources) and XP (pfet lvt, own
 *     well, sinks) drives VB_SRC. Fine loop: the PMOS copy forces I_ref into 5 replica
-*     cells (gates on VB_SRC through a 0.75 us RC, drains at D); A2 compares D with the
+*     cells (gates on VB_SRC through a 0.75 us RC, cascode gates on VC0 through a
+*     filter, drains at D); A2 compares D with the
 *     R_bias tap rb82 (0.401 V) and trims G2 through XMT/XRS (gain about 0.035), so
 *     the follower's offset is inside the loop and a cell carries I_ref / 5.
 *     Ahuja compensation: C_m from A2's output O1 to the replica cascode source QS.
@@ -28,8 +29,10 @@
 *   Vstb_vi  RB -> RBX  (V-to-I feedback node to the pair's gate),  Istb_vi into RB
 *   Vstb_src O1 -> O1X  (replica amplifier output to the trim gate), Istb_src into O1
 *   Vstb_cas VB_CAS -> CASF (buffer output to its inverting input), Istb_cas into VB_CAS
-* Main figures (first cut, before three res_xhigh_po became res_high_po; the stability,
-* settle and power_up benches give the current ones), four corners tt / ss_cold /
+* Main figures (first cut, before three res_xhigh_po became res_high_po, the V-to-I pair
+* grew to 111 um^2, the mirror unit to W 16 L 8, C_c to 24 pF, and the replica cascodes
+* moved to VC0; the stability, settle, offset and power_up benches give the current
+* ones), four corners tt / ss_cold /
 * ss_hot / ff_cold, array as load, cell drains
 * at 0.400 V (the block's design-time benches: operating point, loop gains, kick,
 * supply ramp, noise; not kept in the project):
