@@ -20,13 +20,20 @@ Bcode CODE 0 V = {c0} + min(127, max(0, floor((time - {t0} + {tclk/2}) / {tclk})
 .control
 set num_threads=1
 save vout
+* a transient that fails makes no new plot; a measure that fails keeps its old
+* value, so each starts from a marker that no level can take
+set prev = "$curplot"
 tran 5n 69u 0 10n
-let n = 128
+strcmp same "$curplot" "$prev"
 let lv = vector(128)
 let ok = 1
+if $same = 0
+  let ok = 0
+end
 let m = 0
-while m lt 128
+while m lt 128 & ok = 1
   let ts = 1u + (8 + m) * 500n + 490n
+  let vs = -1e9
   meas tran vs find v(vout) at=$&ts
   if vs gt -1
     let lv[m] = vs

@@ -9,9 +9,12 @@ GOURI stability: loop gains of the output amplifier and the bias loops, noise
 * 1023, drives held static. Bias: every loop of gouri_bias (the V-to-I, and the
 * VB_SRC and VB_CAS buffer and replica loops, second review case 3), at code
 * 1023; stability.bias_pm_deg is printed once a loop, so the lowest one binds.
-* Beside them: each loop's unity-gain frequency, each input tail's headroom
-* (Vds - Vdsat of the tail device, R3), and the output noise density at 100 kHz
-* at code 1023 (R6).
+* Beside them: each loop's unity-gain frequency; the output amplifier's A0 at
+* codes 0, 512 and 1023 (VOUT 0.4, 0.9, 1.4 V), read as its loop gain at 1 Hz,
+* where R_FB into the high-impedance SUM feeds all of VOUT back (the cells'
+* output resistance leaves the feedback factor within 0.5 % of 1); each input
+* tail's headroom (Vds - Vdsat of the tail device, R3) and VB_SRC and VB_CAS,
+* at code 0; and the output noise density at 100 kHz at code 1023 (R6).
 .include benches/common/dut.inc
 Vdd VDD 0 {vdd}
 Vcode CODE 0 0
@@ -25,13 +28,13 @@ foreach code 0 512 1023
   alter vcode dc = $code
   alter @v.xcore.vstb_amp[acmag] = 1
   alter @i.xcore.istb_amp[acmag] = 0
-  ac dec 40 1k 1g
+  ac dec 40 1 1g
   set p1 = "$curplot"
   let vx = v(xcore.sum)
   let ii = i(v.xcore.vstb_amp)
   alter @v.xcore.vstb_amp[acmag] = 0
   alter @i.xcore.istb_amp[acmag] = 1
-  ac dec 40 1k 1g
+  ac dec 40 1 1g
   let vx2 = v(xcore.sum)
   let ii2 = i(v.xcore.vstb_amp)
   let tl = -1 / (1 - 1 / (2 * ({$p1}.ii * vx2 - {$p1}.vx * ii2) + {$p1}.vx + ii2))
@@ -41,6 +44,8 @@ foreach code 0 512 1023
   let ph = -1e9
   meas ac fu when tdb=0 fall=1
   meas ac ph find tph at=fu
+  let a0 = -1e9
+  meas ac a0 find tdb at=1
   if fu gt 0 & ph gt -1e8
     let pm = 180 + ph
     let fumhz = fu / 1e6
@@ -48,6 +53,11 @@ foreach code 0 512 1023
     echo "amp_ugf_mhz_code$code = $&fumhz"
   else
     echo "amp_pm_deg = nan"
+  end
+  if a0 gt -1e8
+    echo "amp_a0_db_code$code = $&a0"
+  else
+    echo "amp_a0_db_code$code = nan"
   end
   alter @i.xcore.istb_amp[acmag] = 0
   destroy all
@@ -115,6 +125,10 @@ else
   echo "tail_headroom_a2_v = $&hd"
   let hd = abs(@m.xcore.xbias.xnct0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbias.xnct0.msky130_fd_pr__nfet_01v8[vdsat])
   echo "tail_headroom_cas_v = $&hd"
+  let vb = v(xcore.vb_src)
+  echo "vb_src_v = $&vb"
+  let vb = v(xcore.vb_cas)
+  echo "vb_cas_v = $&vb"
 end
 destroy all
 * --- output noise density at 100 kHz, code 1023 (R6): every source in the

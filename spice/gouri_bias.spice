@@ -131,6 +131,7 @@ XPU2 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=
 XPU3 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * NU: Iu into an NMOS diode, the reference of the G2P sink
 XPN NU PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* diode W 4 L 4 at Iu: the unit of the sink XNS, so two XNS units carry 2 Iu
 XNU NU NU VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4
 * VB_CAS reference current, 2 Iu
 XPV0 VC0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -236,7 +237,8 @@ XCF VSS VBR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=20
 * output), through the same 44 kohm and 9 pF: a full-scale step kicks VB_CAS by about
 * 18 mV; on VB_CAS it reached A2's output O1 through QS and the 14.5 pF compensation
 * capacitor and left VB_SRC 80 uV off at 400 ns (settle, tt); through the filter alone,
-* still 47 uV at ff_cold (settle); from VC0, 0.06 LSB at 400 ns (settle deck, ff_cold)
+* still 47 uV at ff_cold (sign-off run of 164d813); from VC0, 2.8 uV at 400 ns and a
+* 217 ns rise (sign-off run of 175e57d, ff_cold)
 XRFC VC0 VBCR VSS sky130_fd_pr__res_high_po w=0.35 l=43.6
 XCFC VSS VBCR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=20
 XQ0_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
@@ -279,12 +281,15 @@ XPT2_2 TA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPT2_3 TA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XA1A OAA rb82 TA TA sky130_fd_pr__pfet_01v8_lvt w=8 l=2
 XA1B OAB D TA TA sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+* NMOS mirrors W 1 L 8: long and narrow, low gm, so their noise and offset stay under
+* the pair's; three output units (XA3A) against one (XA3B) give the x3 output stage
 XA2A OAA OAA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
 XA2B OAB OAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
 XA3A_0 O1 OAA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
 XA3A_1 O1 OAA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
 XA3A_2 O1 OAA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
 XA3B OP OAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
+* PMOS mirror W 2 L 4: one diode, three output units matching XA3A's current
 XA4P OP OP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
 XA4O_0 O1 OP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
 XA4O_1 O1 OP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
@@ -295,6 +300,7 @@ XA4O_2 O1 OP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
 * residue is not integrated into a lasting error, fast enough for start-up.
 XCM O1 QS sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 * O1 start-up floor (VB_CAS - Vgs); off in operation, its leakage only moves O1
+* (minimum width, L = 1: the floor needs no current, only a gate)
 XO1CL VDD VB_CAS O1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 Vstb_src O1 O1X dc 0 ac 0
 Istb_src 0 O1 dc 0 ac 0

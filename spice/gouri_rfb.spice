@@ -5,7 +5,8 @@
 * It is the string's unit repeated 16 times, so R_FB / Ru is a ratio of like units
 * and the MSB step (16 Iu R_FB / 16) tracks the string's LSB over process and
 * temperature; drawn beside the string when drawn.
-* Unit: res_high_po w = 2.85 um, l = 3.13 um: 499.7 ohm at tt (trial bench, tt);
+* Unit: res_high_po w = 2.85 um, l = 3.13 um: 499.7 ohm at tt (a one-resistor operating
+* point at tt, not kept);
 * w = 2.85 keeps the head term of the unit's mismatch near 1 % (architecture,
 * resistor matching); the 325 ohm/sq body is 3.4 of the unit's 5 squares.
 .subckt gouri_rfb OUT SUM VSS

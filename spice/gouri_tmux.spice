@@ -10,7 +10,8 @@
 * Vgs >= 1.3 V even at 1.71 V: no PMOS half is needed (architecture).
 * The mux carries no DC current (VP is a gate), so its on-resistance only sets
 * how fast VP follows a tap change: four 1 um / 0.15 um devices in series are
-* about 4 kohm at ss_cold, a few ns into the amplifier's input capacitance.
+* about 4 kohm at ss_cold, added to the 32 Ru of the tap filter that VP feeds
+* in gouri_core (its capacitor C_VP is sized with them counted).
 * Off devices leak from taps that differ by at most 15 mV, into a gate.
 * w = 1 um, l = 0.15 um; junctions of a single finger (ad = as = 0.29 w).
 .subckt gouri_tmux TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11

@@ -38,8 +38,9 @@ clone (`make test`, `signoff run signoff/gouri.toml`, 18 min 25 s), its
 `build/signoff/gouri/spec/table.md`, unchanged. Every block is simulated from
 its SPICE netlist (the drawn array comes later); the verdict was SIGNOFF OPEN:
 the rows "not measured" (the model and the logic's own benches and flow) are
-not built yet and stand on `signoff/pending`, with the output-noise and
-amplifier-gain budgets that are not met yet.
+not built yet and stand on `signoff/pending`, with the output-noise,
+amplifier-gain and 0.30 % matching targets of the architecture that are not
+met yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -1,7 +1,11 @@
 # GOURI design notes
 
 One short note for each design failure met: what failed, its cause, its fix.
-Figures name the scratch run or bench that showed them.
+Figures name the run that showed them. "(settle, tt)" means
+`signoff sim signoff/gouri.toml settle --corner tt` on the design as it stood
+at that note, in a working copy; "sign-off run of COMMIT" means `.ci/run` on a
+clean clone of that commit. Notes 1 to 4 and 12 to 29, and the noise attempt, come from the blocks'
+design-time benches, which are not kept in the project.
 
 ## Current cells, switch and driver (gouri_iarray, gouri_sw, gouri_drv)
 
@@ -187,3 +191,25 @@ the bias-stack current. Still open, on the pending list.
     settling failed at ff_cold). Fix: the replica cascodes' filter starts from
     VC0, the VB_CAS buffer's reference, which the kick does not move: O1 moves
     under 0.1 mV, 2.8 uV at 400 ns and a 217 ns rise (settle, ff_cold).
+
+## Benches and sign-off configuration
+
+38. **An ideal bias stand-in oscillated.** Before gouri_bias existed, the
+    amplifier was tried in the core with an ideal stand-in whose VB_SRC loop
+    (a gain of 1000 around the replica's drain) had two poles well below its
+    crossover; the transients stopped with "timestep too small" at nodes far
+    from the fault. Fix: the stand-in became a unity follower of a diode
+    replica, and then gave way to gouri_bias. It was never committed.
+39. **An edge never crossed voided a run.** A falling full-scale step that
+    approaches its band from above never crosses the lower edge; the sign-off
+    tool voids a run when a failed measure feeds other lines. Fix: settle and
+    power_up list thi and tlo under may_fail; the bench itself still prints
+    nan when no edge is crossed or the window ends outside the band.
+40. **A pending row on a stretch row.** The pending list held the stretch row
+    sfdr, under which nothing fails, and the sign-off run failed on it
+    (sign-off run of 164d813). Fix: the row stands under the model's key.
+41. **The ramp could print a stale level.** Its measures ran on whatever the
+    transient left, and a failed measure keeps its old value, so a transient
+    cut short could have printed a deviation from repeated levels. Found by
+    reading the bench. Fix: a failed transient is detected from the plot name
+    and every measure starts from a marker.

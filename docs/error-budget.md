@@ -178,8 +178,10 @@ pending list (noise-budget).
   step and cell step reach VOUT with the same time constant (design note 34).
 - **Amplifier.** Cascodes on the lvt pair (gated at VSS) and a regular-Vt
   PMOS output source: the 10 kohm load holds the class-A output stage to
-  25 to 28 dB at 1.4 V. A0 is still 71.6 dB at ss_hot, 1.4 V, under the 74 dB
-  target (pending: amp-gain-target).
+  25 to 28 dB at 1.4 V. A0 is still 71.8 dB at ss_hot, 1.4 V (76.8 and
+  76.6 dB at 0.4 and 0.9 V), under the 74 dB target: the stability bench's
+  loop gain at 1 Hz, `signoff sim` at ss_hot on commit 175e57d's circuit with
+  the A0 print added (pending: amp-gain-target).
 - **Bias.** VB_SRC is a class-AB follower trimmed by the replica's loop (the
   replica's gates on the buffered line, second review case 2), not a buffer
   copying a replica's gate; VB_CAS is a cell-density diode plus 2 Iu through
