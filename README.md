@@ -33,8 +33,8 @@ in `rtl/`, the benches (plain ngspice decks, one a row) in `benches/`.
 
 ## Results
 
-From the sign-off run of commit 175e57d on 2026-12-21: `.ci/run` on a clean
-clone (`make test`, `signoff run signoff/gouri.toml`, 18 min 25 s), its
+From the sign-off run of commit 8a1144b on 2026-12-22: `.ci/run` on a clean
+clone (`make test`, `signoff run signoff/gouri.toml`, 21 min 30 s), its
 `build/signoff/gouri/spec/table.md`, unchanged. Every block is simulated from
 its SPICE netlist (the drawn array comes later); the verdict was SIGNOFF OPEN:
 the rows "not measured" (the model and the logic's own benches and flow) are

@@ -1,7 +1,7 @@
 # GOURI error budget (first version)
 
 What sets each figure of GOURI, what it was given, and what the circuit does.
-Measured figures are from the sign-off run of commit 175e57d on 2026-12-21
+Measured figures are from the sign-off run of commit 8a1144b on 2026-12-22
 (`.ci/run` on a clean clone, `make test`: `signoff run signoff/gouri.toml`),
 read from that run's `build/signoff/gouri/spec/` logs, unless a line names
 another source. The limits are the specification's; the budgets and targets
@@ -178,10 +178,8 @@ pending list (noise-budget).
   step and cell step reach VOUT with the same time constant (design note 34).
 - **Amplifier.** Cascodes on the lvt pair (gated at VSS) and a regular-Vt
   PMOS output source: the 10 kohm load holds the class-A output stage to
-  25 to 28 dB at 1.4 V. A0 is still 71.8 dB at ss_hot, 1.4 V (76.8 and
-  76.6 dB at 0.4 and 0.9 V), under the 74 dB target: the stability bench's
-  loop gain at 1 Hz, `signoff sim` at ss_hot on commit 175e57d's circuit with
-  the A0 print added (pending: amp-gain-target).
+  25 to 28 dB at 1.4 V. A0 is still 71.8 dB at ss_hot, 1.4 V, under the
+  74 dB target (section 10; pending: amp-gain-target).
 - **Bias.** VB_SRC is a class-AB follower trimmed by the replica's loop (the
   replica's gates on the buffered line, second review case 2), not a buffer
   copying a replica's gate; VB_CAS is a cell-density diode plus 2 Iu through
@@ -190,3 +188,30 @@ pending list (noise-budget).
   resistors' body and the pass gates' bulk); gouri_rstring's TAP0 is its BOT.
 - **Lead capacitor.** 3 pF (38.7 x 38.7 um of cap_mim_m3_1): 6 pF settled too
   slowly (design note 15).
+
+## 10. Amplifier gain and bias levels
+
+Stability bench: A0 is the output amplifier's loop gain at 1 Hz at codes 0,
+512 and 1023, where R_FB into the high-impedance SUM feeds all of VOUT back;
+VB_SRC and VB_CAS at code 0 (the VB_CAS windows for a cell drain at 0.395 V,
+from the cells' design-time benches: tt 0.850 to 0.950 V, ss_cold 0.870 to
+1.032, ss_hot 0.878 to 0.914, ff_cold 0.832 to 0.998). Target: A0 at least
+74 dB over 0.4 to 1.4 V at every corner.
+
+| corner | A0 at VOUT 0.4 / 0.9 / 1.4 V (dB) | VB_SRC (V) | VB_CAS (V) |
+|---|---|---|---|
+| tt | 79.5 / 79.1 / 76.3 | 0.704 | 0.907 |
+| ss_cold | 82.7 / 82.0 / 78.5 | 0.741 | 0.941 |
+| ss_hot | 76.8 / 76.6 / 71.8 | 0.686 | 0.890 |
+| ff_cold | 81.9 / 81.1 / 78.5 | 0.728 | 0.931 |
+
+A0 misses the target at ss_hot, VOUT 1.4 V, by 2.2 dB; the model's gain-error
+term (not built yet) will carry the measured curve. The loops' phase margins
+from the same run:
+
+| corner | amp PM code 0 / 512 / 1023 (deg) | amp UGF code 0 / 512 / 1023 (MHz) | V-to-I PM (deg) | VB_SRC loop PM | VB_CAS loop PM |
+|---|---|---|---|---|---|
+| tt | 86.9 / 81.6 / 73.6 | 16.3 / 13.9 / 11.9 | 70.4 | 71.5 | 89.9 |
+| ss_cold | 85.9 / 89.6 / 84.0 | 29.8 / 20.9 / 15.4 | 80.1 | 72.4 | 89.8 |
+| ss_hot | 92.3 / 87.2 / 80.0 | 13.2 / 11.0 / 9.0 | 80.3 | 73.6 | 89.9 |
+| ff_cold | 80.7 / 74.6 / 64.7 | 22.0 / 18.8 / 15.7 | 61.2 | 68.9 | 89.9 |
