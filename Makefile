@@ -8,9 +8,9 @@ VLNGGEN ?= $(shell dirname $$(command -v $(NGSPICE)))/../share/ngspice/scripts/v
 RTL := rtl/gouri_logic.sv rtl/gouri_cosim.sv
 COSIM := build/cosim/gouri_cosim.so
 
-.PHONY: all cosim netlists sim test clean
+.PHONY: all cosim netlists sim test clean check-netlists
 
-all: cosim netlists
+all: cosim netlists layout
 
 # vlnggen names its library after a .v source; with .sv sources it writes ".so",
 # which is renamed here.
@@ -22,10 +22,14 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@
 
 # Generated netlists, remade from their generators.
-netlists: spice/gouri_core.spice benches/common/logic_io.inc
+netlists: spice/gouri_core.spice benches/common/logic_io.inc build/probed/gouri_core.spice
 spice/gouri_core.spice: spice/gen_core.py
 	python3 $<
 benches/common/logic_io.inc: benches/common/gen_logic_io.py
+	python3 $<
+
+# stability probes live only in this bench copy of the core and the bias
+build/probed/gouri_core.spice: benches/common/gen_probed.py spice/gouri_core.spice spice/gouri_bias.spice
 	python3 $<
 
 clean:
@@ -35,15 +39,32 @@ clean:
 # Each run's last line is its verdict; only SIGNOFF PASS is signed off, and
 # SIGNOFF OPEN means everything that fails stands on signoff/pending.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: all
+test: all check-netlists
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c || rc=1; \
 	done; exit $$rc
 
-# The whole circuit at the typical corner, each bench once, printing its figures.
-SIM_BENCHES := carries settle stability power_up offset power cells glitch ramp
+# product netlists hold no ideal source; the planted case must be rejected
+check-netlists:
+	python3 tests/check_netlists.py
+	@if python3 tests/check_netlists.py tests/cases/ideal_probe.spice >/dev/null; then \
+	  echo "check_netlists passed a netlist with a probe source"; exit 1; fi
+
+# The whole circuit at the typical corner: every bench on one core in its own
+# build/sim/BENCH, JOBS at once, longest first, then one table of their figures.
+# Benches with mismatch rows take 2 samples here (the sign-off run takes each row's
+# full count). It fails when a bench fails or prints nan.
+JOBS ?= $(shell nproc)
+SIM_BENCHES := ramp carries settle stability power_up offset power cells glitch noise
 sim: all
-	@for b in $(SIM_BENCHES); do \
-	  signoff sim signoff/gouri.toml $$b --corner tt || exit 1; \
-	done
+	python3 benches/sim.py --jobs $(JOBS) --samples 2 $(SIM_BENCHES)
+
+# The drawn current-cell array and its picture for the datasheet.
+PYTHON_EXE ?= python3
+.PHONY: layout layout-png
+layout: build/layout/gouri_iarray.gds
+build/layout/gouri_iarray.gds: layout/gouri_iarray.py spice/gen_iarray.py
+	$(PYTHON_EXE) layout/gouri_iarray.py $@
+layout-png: build/layout/gouri_iarray.gds
+	$(PYTHON_EXE) layout/render_png.py $< doc/gouri_iarray.png

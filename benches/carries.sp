@@ -1,13 +1,8 @@
 GOURI carries: the 63 MSB carries, code 16j-1 to 16j, codes held static
-* Row carry_step: each carry steps between 0.5 and 1.5 LSB, at every corner.
-* The drives are held static (STATIC high, RST_N low: T and S follow the code),
-* and each code is an operating point of the whole core. LSB is taken from the
-* end points, (VOUT(1023) - VOUT(0)) / 1023.
-* Prints carries.step_lsb once a carry (63 lines), carries.lsb_mv, and the end
-* points carries.vout0_v and carries.vout1023_v. A failed point prints nan.
-* Beside them, at code 1023, cell 0's headroom: carries.src_headroom_v and
-* carries.cas_headroom_v (Vds - Vdsat) and carries.switch_drop_mv.
+* every code is an operating point of the whole core with the drives held static;
+* a failed point prints nan, because a failed op leaves the previous plot current
 .include benches/common/dut.inc
+.include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 Vcode CODE 0 0
 Vclk CLK 0 0
@@ -15,87 +10,126 @@ Vrst RST_N 0 0
 Vstatic STATIC 0 {vdd}
 .control
 set num_threads=1
-save vout
-* each operating point leaves its VOUT in a variable, or "nan" if it failed
-* (a failed op makes no new plot, so the plot name tells)
-set v0 = nan
-alter vcode dc = 0
-set prev = "$curplot"
-op
-strcmp same "$curplot" "$prev"
-if $same ne 0
-  let t = v(vout)
-  set v0 = "$&t"
+
+* codes: 0 and 1023 for the end-point lsb, then 16j-1 and 16j for j = 1..63
+let codes = vector(128)
+let codes[1] = 1023
+let carry = 1
+while carry lt 64
+  let codes[2 * carry] = 16 * carry - 1
+  let codes[2 * carry + 1] = 16 * carry
+  let carry = carry + 1
 end
-set v1023 = nan
-alter vcode dc = 1023
-set prev = "$curplot"
-op
-strcmp same "$curplot" "$prev"
-if $same ne 0
-  let t = v(vout)
-  set v1023 = "$&t"
-  * cell 0's headroom at code 1023 (every cell on, SUM at 0.4 V): Vds - Vdsat of
-  * a source unit and of the cascode, and the switch's drop (error budget)
-  let hd = @m.xcore.xarr.xs0_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xarr.xs0_0.msky130_fd_pr__nfet_01v8[vdsat]
-  echo "src_headroom_v = $&hd"
-  let hd = @m.xcore.xarr.xc0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xarr.xc0.msky130_fd_pr__nfet_01v8[vdsat]
-  echo "cas_headroom_v = $&hd"
-  let hd = @m.xcore.xs0.xon.msky130_fd_pr__nfet_01v8[vds] * 1000
-  echo "switch_drop_mv = $&hd"
-end
-strcmp bad0 "$v0" "nan"
-strcmp bad1 "$v1023" "nan"
-if $bad0 = 0 or $bad1 = 0
-  echo "lsb_mv = nan"
-  let j = 1
-  while j lt 64
-    echo "step_lsb = nan"
-    let j = j + 1
-  end
-else
-  let lsb = ($v1023 - $v0) / 1023
-  set lsb = "$&lsb"
-  let lsb_mv = $lsb * 1000
-  echo "vout0_v = $v0"
-  echo "vout1023_v = $v1023"
-  echo "lsb_mv = $&lsb_mv"
-  set j = 1
-  repeat 63
-    let c = 16 * $j - 1
-    set c_lo = "$&c"
-    let c = 16 * $j
-    set c_hi = "$&c"
-    set vlo = nan
-    alter vcode dc = $c_lo
-    set prev = "$curplot"
-    op
-    strcmp same "$curplot" "$prev"
-    if $same ne 0
-      let t = v(vout)
-      set vlo = "$&t"
+let vout_v = vector(128)
+let error_v = vector(128)
+let common_v = vector(128)
+set failed = 0
+
+set k = 0
+repeat 128
+  let code_value = codes[$k]
+  set code = "$&code_value"
+  alter vcode dc = $code
+  set prev = "$curplot"
+  op
+  strcmp same "$curplot" "$prev"
+  if $same = 0
+    set failed = 1
+  else
+    set point = "$curplot"
+    let point_vout = v(vout)
+    let point_error = v(xcore.vpf) - v(xcore.sum)
+    let point_common = v(xcore.vpf)
+    let code1023 = code_value eq 1023
+    if code1023
+      * cell 0 with every cell on: source vds, cascode vds, switch drop
+      let t = v(xcore.xarr.cs0)
+      echo "src_vds_v = $&t"
+      let t = v(xcore.c0) - v(xcore.xarr.cs0)
+      echo "cas_vds_v = $&t"
+      let t = (v(xcore.sum) - v(xcore.c0)) * 1000
+      echo "switch_drop_mv = $&t"
     end
-    set vhi = nan
-    alter vcode dc = $c_hi
-    set prev = "$curplot"
-    op
-    strcmp same "$curplot" "$prev"
-    if $same ne 0
-      let t = v(vout)
-      set vhi = "$&t"
-    end
-    strcmp blo "$vlo" "nan"
-    strcmp bhi "$vhi" "nan"
-    if $blo = 0 or $bhi = 0
-      echo "step_lsb = nan"
-    else
-      let step = ($vhi - $vlo) / $lsb
-      echo "step_lsb = $&step"
-    end
+    * copied plot to plot: a printed value keeps only six digits
+    setplot const
+    let vout_v[$k] = {$point}.point_vout
+    let error_v[$k] = {$point}.point_error
+    let common_v[$k] = {$point}.point_common
     destroy all
-    let jn = $j + 1
-    set j = "$&jn"
   end
+  let kn = $k + 1
+  set k = "$&kn"
+end
+
+if $failed ne 0
+  echo "a point failed"
+  echo "lsb_mv = nan"
+  repeat 63
+    echo "step_lsb = nan"
+  end
+  echo "inl_bow_lsb = nan"
+  echo "cmrr_db = nan"
+else
+  let lsb = (vout_v[1] - vout_v[0]) / 1023
+  let lsb_mv = lsb * 1000
+  let t = vout_v[0]
+  echo "vout0_v = $&t"
+  let t = vout_v[1]
+  echo "vout1023_v = $&t"
+  echo "lsb_mv = $&lsb_mv"
+
+  * steps, and the amplifier's input error against its common mode at each carry
+  let steps = vector(64) * 0
+  let cmrr_min = 1e9
+  let carry = 1
+  while carry lt 64
+    let step = (vout_v[2 * carry + 1] - vout_v[2 * carry]) / lsb
+    let steps[carry] = step - 1
+    echo "step_lsb = $&step"
+    let dcm = abs(common_v[2 * carry + 1] - common_v[2 * carry])
+    let derr = abs(error_v[2 * carry + 1] - error_v[2 * carry])
+    if derr lt 1e-9
+      let derr = 1e-9
+    end
+    let cmrr = 20 * log10(dcm / derr)
+    if cmrr lt cmrr_min
+      let cmrr_min = cmrr
+    end
+    if carry eq 63
+      let t = -(error_v[2 * carry + 1] - error_v[2 * carry]) / lsb
+      echo "cmrr_term_lsb_j63 = $&t"
+      let t = (common_v[2 * carry + 1] - common_v[2 * carry]) * 1000
+      echo "common_step_mv_j63 = $&t"
+    end
+    let carry = carry + 1
+  end
+  echo "cmrr_db = $&cmrr_min"
+
+  * inl that the carries imply with uniform string steps, end-point lsb:
+  * inl(16j + b) = sum(e_1..e_j) - (15j + b) total / 960, total the sum of the 63 carry errors
+  let total_error = 0
+  let carry = 1
+  while carry lt 64
+    let total_error = total_error + steps[carry]
+    let carry = carry + 1
+  end
+  let bow = 0
+  let partial = 0
+  let carry = 0
+  while carry lt 64
+    let partial = partial + steps[carry]
+    let inl = partial - 15 * carry * total_error / 960
+    if abs(inl) gt bow
+      let bow = abs(inl)
+    end
+    let inl = inl - 15 * total_error / 960
+    if abs(inl) gt bow
+      let bow = abs(inl)
+    end
+    let carry = carry + 1
+  end
+  echo "inl_bow_lsb = $&bow"
+  echo "carry_error_sum_lsb = $&total_error"
 end
 .endc
 .end

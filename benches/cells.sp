@@ -1,32 +1,15 @@
-gouri cells bench: 64 unit currents of gouri_iarray into 0.400 V, unit sigma and mean
-* The sign-off tool puts the corner header (models, .temp, .param vdd, seed) ahead of this
-* deck and supplies the listed cell gouri_iarray; the .include below is for own runs.
-* Prints cells.sigma_pct (sample sigma of the 64 currents over their mean, %) and
-* cells.mean_ua; either is nan when the operating point or a sanity check fails.
-* Bias for now (the lead will feed VB_SRC and VB_CAS from gouri_bias later):
-*   VB_SRC: a replica cell of the array's sizes, diode-connected at its cascode drain
-*           (low-voltage cascode mirror) and fed Iu = 2 uA; its source units see the
-*           same Vds as the array's, so the mirror ratio is 1 to within the cascodes'
-*           output conductance (the replica drain sits at VB_SRC, the cells at 0.400 V).
-*   VB_CAS: one diode-connected source unit (W/L a quarter of a cell's) fed 1.9 uA:
-*           Vgs = Vth + about 1.9 Vov of the cell, inside the headroom window (source
-*           Vds >= Vov + 40 mV, cascode Vds >= Vdsat + 40 mV) at all four corners.
-.include ../spice/gouri_iarray.spice
+GOURI cells: the 64 unit currents of gouri_iarray into 0.400 V, biased by gouri_bias
+.include spice/gouri_bias.spice
+.include spice/gouri_iarray.spice
 
-VDD vdd 0 {vdd}
-* unit current Iu
-IREF vdd vb_src dc 2u
-* replica: four source units and a cascode of the array's sizes (gouri_iarray)
-XRS0 rcs vb_src 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XRS1 rcs vb_src 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XRS2 rcs vb_src 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XRS3 rcs vb_src 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XRC vb_src vb_cas rcs 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cascode bias: 0.95 Iu into one source unit centres VB_CAS in the headroom window at ss_hot
-ICAS vdd vb_cas dc 1.9u
-XRD vb_cas vb_cas 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=20
+Vdd VDD 0 {vdd}
+Vref VREF 0 0.41565
+Iibias VDD IBIAS dc 10u
+* the output amplifier's bias diode sits near 0.6 v
+Vibamp IB_AMP 0 dc 0.6
+Xbias VDD 0 VREF IBIAS VB_SRC VB_CAS IB_AMP gouri_bias
 
-XARR 0 vb_src vb_cas
+XARR 0 VB_SRC VB_CAS
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 + c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
 + c32 c33 c34 c35 c36 c37 c38 c39 c40 c41 c42 c43 c44 c45 c46 c47
@@ -99,33 +82,50 @@ VC63 c63 0 dc 0.4
 
 .control
 set num_threads=1
-* nan unless the operating point exists (a failed op leaves the const plot current) and
-* every current and the replica gate are in range (a fallen-back op can be nonsense)
+
+* a failed op leaves the const plot current, and a fallen-back op can be nonsense
 set sig = nan
 set avg = nan
 op
 strcmp noop $curplot const
 if $noop ne 0
   let cur = vector(64)
-  let k = 0
-  dowhile k lt 64
-    set kk = "$&k"
-    let cur[k] = -i(vc$kk)
-    let k = k + 1
+  let index = 0
+  dowhile index lt 64
+    set name = "$&index"
+    let cur[index] = -i(vc$name)
+    let index = index + 1
   end
-  * sample standard deviation (n - 1) of the 64 currents
-  let n = length(cur)
-  let m = mean(cur)
-  let sd = sqrt(mean((cur - m)^2) * n / (n - 1))
+  let count = length(cur)
+  let average = mean(cur)
+  let deviation = sqrt(mean((cur - average)^2) * count / (count - 1))
   let ok = (vecmin(cur) gt 1u) and (vecmax(cur) lt 4u) and (v(vb_src) gt 0.3) and (v(vb_src) lt 1.3)
   if ok
-    let sigpct = 100 * sd / m
-    let meanua = m / 1u
+    let sigpct = 100 * deviation / average
+    let meanua = average / 1u
     set sig = "$&sigpct"
     set avg = "$&meanua"
   end
+  let t = v(c0) - v(xarr.cs0)
+  echo "cas_vds_v = $&t"
+  let t = v(xarr.cs0)
+  echo "src_vds_v = $&t"
+  let t = v(vb_src)
+  echo "vb_src_v = $&t"
+  let t = v(vb_cas)
+  echo "vb_cas_v = $&t"
 end
 echo "sigma_pct = $sig"
 echo "mean_ua = $avg"
+
+* cell 0's output resistance at the ends of the summing node's range
+alter @vc0[acmag] = 1
+foreach drain 0.4 0.419
+  alter vc0 dc = $drain
+  ac lin 1 1 1
+  let t = 1e-6 / abs(real(i(vc0)))
+  echo "ro_mohm = $&t"
+  destroy all
+end
 .endc
 .end

@@ -1,21 +1,14 @@
 GOURI glitch: the major carry 511 to 512 and back, through the logic
-* Project row carry_glitch (second review, case 1): the error of the output
-* against its new static level, averaged over the 500 ns sample that follows
-* the clock edge, stays within 0.25 LSB on the major carry both ways.
-* A decoder hazard after the register (up to 31 cells switching to DUMP and
-* back) would put about 3 LSB into that average. GOURI decodes ahead of the
-* register, so T and S leave from flip-flops on one edge; what is left is the
-* switches' and drivers' charge and the 1-LSB settling itself.
-* Static levels: operating points at codes 511 and 512, drives held static.
-* Transient: 511 registered from 1 us, 512 at 4 us, 511 at 8 us (2 MHz clock).
-* Prints glitch.mean_err_lsb twice (up, then down), glitch.area_lsb_ns (up).
+* the error is taken against operating points at 511 and 512 with the drives held
+* static, and averaged over the 500 ns after each clock edge
 .include benches/common/dut.inc
+.include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 .param t0=1u tclk=500n
 Vclk CLK 0 PULSE(0 {vdd} {t0} 50p 50p {tclk/2} {tclk})
 Vrst RST_N 0 PWL(0 0 200n 0 210n {vdd})
 Vstatic STATIC 0 {vdd}
-* code = static part (operating points) + sequence (zero at t = 0)
+* static code plus sequence
 Vcode_dc CODE cseq dc 511
 Vcode_seq cseq 0 PWL(0 0 3.75u 0 3.7501u 1 7.75u 1 7.7501u 0)
 .control

@@ -1,13 +1,9 @@
 GOURI offset: zero-code offset, untrimmed, under mismatch
-* Row zero_offset: 3 sigma of VOUT(0) - 0.400 V over 30 mismatch draws at each
-* corner is at most 10 mV. One operating point at code 0 with the switch drives
-* held static (STATIC high, RST_N low), so a draw costs one op (R9).
-* The same draw is also taken at code 1023 (second review, case 2): the full
-* scale VOUT(1023) - VOUT(0) must lie within 20 LSB of 1023 VREF / 425 (the
-* span budget of the error budget), or the draw gives no offset figure (nan),
-* so a draw whose bias buffer offset moves the span can't pass.
-* Prints offset.zero_mv, offset.span_err_lsb.
+* each draw takes two operating points with the drives held static (STATIC high,
+* RST_N low). A draw whose span misses 1023 VREF / 425 by more than 20 LSB gives no
+* offset, so a bias buffer offset that moves the span cannot pass.
 .include benches/common/dut.inc
+.include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 Vcode CODE 0 0
 Vclk CLK 0 0

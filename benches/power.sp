@@ -1,11 +1,7 @@
 GOURI power: supply, reference and bias power at mid-scale, through the logic
-* Row power (typical corner): at most 2.0 mW at code 512.
-* The logic (d_cosim) registers code 512 on a running 2 MHz clock; power is
-* averaged from 2 us to 4 us: VDD's power (the 10 uA bias current is drawn
-* from VDD, so it is in it) plus the reference's, VREF times its current.
-* Prints power.total_mw, power.vdd_ua (mean supply current),
-* power.vout_v (the level, a check that the code arrived).
+* the 10 uA bias current is drawn from VDD, so VDD's power includes it
 .include benches/common/dut.inc
+.include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 .param t0=1u tclk=500n
 Vclk CLK 0 PULSE(0 {vdd} {t0} 50p 50p {tclk/2} {tclk})

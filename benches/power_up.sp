@@ -1,13 +1,9 @@
 GOURI power_up: supply ramped from 0 V in 1 us, code 512 held
-* Row power_up: the time until the output stays within 1 LSB of its level at
-* the end of the run is at most 50 us, at every corner. The end level must lie
-* within 20 LSB of 0.400 V + 512 VREF / 425, or no figure is given (nan): a
-* stuck or badly biased circuit can't pass by settling somewhere else (R5).
-* Supply: 0 to {vdd} in 1 us; the bias current follows it (dut.inc). The logic
-* is held in reset until 2 us, then registers code 512 on a 2 MHz clock. The
-* run lasts 80 us; the time counts from the start of the supply ramp.
-* Prints power_up.time_us, power_up.end_err_lsb.
+* the bias current follows the supply (dut.inc), and the logic leaves reset at 2 us.
+* An end level more than 20 LSB from 0.400 V + 512 VREF / 425 gives no time, so a
+* stuck circuit cannot pass by settling somewhere else.
 .include benches/common/dut.inc
+.include spice/gouri_core.spice
 Vdd VDD 0 PWL(0 0 1u {vdd})
 .param t0=2.5u tclk=500n
 Vclk CLK 0 PULSE(0 {vdd} {t0} 50p 50p {tclk/2} {tclk})

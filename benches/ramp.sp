@@ -1,18 +1,13 @@
 GOURI ramp: 128 codes across eight carries, through the logic, at 2 MS/s
-* Row ramp_linearity (typical corner): the ramp stays within 0.25 LSB of its
-* straight line. Codes 456 to 583 (carries 463/464 ... 575/576, the major carry
-* 511/512 in the middle) enter GOURI's register (d_cosim) on a 2 MHz clock and
-* reach the cells through the transistor-level drivers. Each code's level is
-* VOUT 10 ns before the next clock edge, i.e. after 490 ns, at the product's
-* full rate. The line is the least-squares line through the 128 levels; the
-* deviation is in LSB of that line's slope.
-* Prints ramp.deviation_lsb, ramp.slope_mv (the fitted LSB), ramp.worst_code.
+* each code's level is VOUT 490 ns after its clock edge, at the full rate. The
+* deviation is from the least-squares line, in LSB of that line's slope.
 .include benches/common/dut.inc
+.include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 .param t0=1u tclk=500n c0=456 nwarm=8
 .option reltol=1e-4
-* clock edges at t0 + k tclk; the code for edge k is presented from the middle
-* of the previous period: c0 for the first nwarm edges, then c0 + k - nwarm
+* the code for edge k is set half a period ahead: c0 for the first nwarm edges,
+* then c0 + k - nwarm
 Vclk CLK 0 PULSE(0 {vdd} {t0} 50p 50p {tclk/2} {tclk})
 Vrst RST_N 0 PWL(0 0 200n 0 210n {vdd})
 Vstatic STATIC 0 0
@@ -20,8 +15,8 @@ Bcode CODE 0 V = {c0} + min(127, max(0, floor((time - {t0} + {tclk/2}) / {tclk})
 .control
 set num_threads=1
 save vout
-* a transient that fails makes no new plot; a measure that fails keeps its old
-* value, so each starts from a marker that no level can take
+* a failed tran makes no new plot and a failed meas keeps its old value, so each
+* meas starts from a marker that no level can take
 set prev = "$curplot"
 tran 5n 69u 0 10n
 strcmp same "$curplot" "$prev"

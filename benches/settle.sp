@@ -1,23 +1,15 @@
 GOURI settle: full-scale step, rising and falling, through the logic
-* Row settling: from the clock edge to the last exit from 0.5 LSB about the
-* code's static level, within 400 ns, at every corner.
-* Static levels: operating points at codes 1023 and 0 with the drives held
-* static (STATIC high, RST_N low); LSB = (VOUT(1023) - VOUT(0)) / 1023.
-* Transient: the logic (d_cosim) on a 2 MHz clock registers 1023 at 4 us and 0
-* at 8 us; each window is 4 us long. The time is the last crossing of either
-* band edge in the window, less the clock edge; a run that ends its window
-* outside the band prints the whole window (4000 ns), one that never enters it
-* prints nan. Beside it (R1), settle.vbsrc_err_uv: VB_SRC 400 ns after the
-* rising edge less its static value at code 1023.
-* Prints settle.time_ns twice (rise, then fall), settle.rise_ns, settle.fall_ns,
-* settle.vbsrc_err_uv.
+* the band is 0.5 LSB about operating points at 1023 and 0 with the drives held
+* static, the LSB being their difference over 1023. A window that ends outside the
+* band gives its whole 4 us, and one that never enters it gives nan.
 .include benches/common/dut.inc
+.include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 .param t0=1u tclk=500n
 Vclk CLK 0 PULSE(0 {vdd} {t0} 50p 50p {tclk/2} {tclk})
 Vrst RST_N 0 PWL(0 0 200n 0 210n {vdd})
 Vstatic STATIC 0 {vdd}
-* code = static part (operating points) + sequence (zero at t = 0)
+* static code plus sequence
 Vcode_dc CODE cseq dc 1023
 Vcode_seq cseq 0 PWL(0 0 3.75u 0 3.7501u 1023 7.75u 1023 7.7501u 0)
 .control
@@ -56,7 +48,7 @@ if $same = 0 | $b1 = 0 | $b0 = 0
 else
   let lsb = ($v1023 - $v0) / 1023
   set lsb = "$&lsb"
-  * one window: level, edge time, window end
+  * rise and fall windows
   foreach w rise fall
     strcmp isrise "$w" "rise"
     if $isrise = 0
@@ -73,7 +65,7 @@ else
     let hi = $lev + 0.5 * $lsb
     let lo = $lev - 0.5 * $lsb
     let tend = $tw - 1n
-    * a failed measure keeps its old value: start each from a marker
+    * a failed meas keeps its old value, so each starts from a marker
     let vend = -1e9
     let thi = -1
     let tlo = -1
@@ -108,6 +100,7 @@ else
       end
     end
   end
+  * VB_SRC after the rising edge
   strcmp bb "$vb1023" "nan"
   if $bb ne 0
     let vb400 = -1e9
@@ -117,6 +110,14 @@ else
     else
       let err = (vb400 - $vb1023) * 1e6
       echo "vbsrc_err_uv = $&err"
+    end
+    let vb3u = -1e9
+    meas tran vb3u find v(xcore.vb_src) at=7u
+    if vb3u = -1e9
+      echo "vbsrc_err_3us_uv = nan"
+    else
+      let err = (vb3u - $vb1023) * 1e6
+      echo "vbsrc_err_3us_uv = $&err"
     end
   end
 end

@@ -16,6 +16,7 @@ GOURI stability: loop gains of the output amplifier and the bias loops, noise
 * tail's headroom (Vds - Vdsat of the tail device, R3) and VB_SRC and VB_CAS,
 * at code 0; and the output noise density at 100 kHz at code 1023 (R6).
 .include benches/common/dut.inc
+.include build/probed/gouri_core.spice
 Vdd VDD 0 {vdd}
 Vcode CODE 0 0
 Vclk CLK 0 0

@@ -25,10 +25,6 @@
 *   VB_CAS: VC0 = cell-density diode (8 units at 2 Iu) + 2 Iu through 108 Ru
 *     (= 0.508 VREF, tracks R_bias), copied by an nfet_01v8_lvt-input unity-gain OTA
 *     whose output is VB_CAS with a 12 pF gate decap.
-* Tian probe pairs (dc 0, ac 0; x = driving side):
-*   Vstb_vi  RB -> RBX  (V-to-I feedback node to the pair's gate),  Istb_vi into RB
-*   Vstb_src O1 -> O1X  (replica amplifier output to the trim gate), Istb_src into O1
-*   Vstb_cas VB_CAS -> CASF (buffer output to its inverting input), Istb_cas into VB_CAS
 * Main figures (first cut, before three res_xhigh_po became res_high_po, the V-to-I pair
 * grew to 111 um^2, the mirror unit to W 16 L 8, C_c to 24 pF, and the replica cascodes
 * moved to VC0; the stability, settle, offset and power_up benches give the current
@@ -83,12 +79,10 @@ XPT1_1 TV VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 * the whole full scale (second review, case 2: at 16 um^2 a device the offset run's
 * span error had a sigma of 13.7 LSB, tt, 30 draws); W/L 49 keeps it in weak inversion
 XV1A OVA VREF TV TV sky130_fd_pr__pfet_01v8_lvt w=74 l=1.5 nf=2 ad=10.73 as=21.46 pd=74.58 ps=149.16
-XV1B OV RBX TV TV sky130_fd_pr__pfet_01v8_lvt w=74 l=1.5 nf=2 ad=10.73 as=21.46 pd=74.58 ps=149.16
+XV1B OV RB TV TV sky130_fd_pr__pfet_01v8_lvt w=74 l=1.5 nf=2 ad=10.73 as=21.46 pd=74.58 ps=149.16
 * load W/L 1/8, L = 16: strong inversion, low gm, so its noise stays below the pair's
 XV2A OVA OVA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16
 XV2B OV OVA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16
-Vstb_vi RB RBX dc 0 ac 0
-Istb_vi 0 RB dc 0 ac 0
 * second stage: four load-sized units at the load's current density (OV sits at the
 * load diode's Vgs: no systematic offset); 2 uA from four PMOS units
 XV5_0 PG OV VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16
@@ -302,11 +296,9 @@ XCM O1 QS sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 * O1 start-up floor (VB_CAS - Vgs); off in operation, its leakage only moves O1
 * (minimum width, L = 1: the floor needs no current, only a gate)
 XO1CL VDD VB_CAS O1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
-Vstb_src O1 O1X dc 0 ac 0
-Istb_src 0 O1 dc 0 ac 0
 * trim: lvt W/L 4 with 0.5 Mohm degeneration (res_high_po), 0.25-0.46 uA, about 1.4 uS: G2 moves
 * 0.035 of O1 (range about +-6 % of the stack current; the coarse level sits 4-7 % high)
-XMT G2 O1X NT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+XMT G2 O1 NT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 XRS NT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=497
 *
 * ---- Coarse VB_SRC: G2 = VB0 + Vgs(XFR). VB0: seven cell units in diode at about 1.85 Iu
@@ -462,11 +454,9 @@ XKD7 VD0 VD0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
 XNCT0 TC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
 XNCT1 TC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
 XC1A OCA VC0 TC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2
-XC1B VB_CAS CASF TC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2
+XC1B VB_CAS VB_CAS TC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2
 XC2A OCA OCA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2
 XC2B VB_CAS OCA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2
-Vstb_cas VB_CAS CASF dc 0 ac 0
-Istb_cas 0 VB_CAS dc 0 ac 0
 * 12 pF gate decap: the dominant pole of the buffer loop (PM 89 deg)
 XCVC VSS VB_CAS VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20
 .ends gouri_bias
