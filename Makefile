@@ -56,7 +56,7 @@ check-netlists:
 # Benches with mismatch rows take 2 samples here (the sign-off run takes each row's
 # full count). It fails when a bench fails or prints nan.
 JOBS ?= $(shell nproc)
-SIM_BENCHES := ramp carries settle stability power_up offset power cells glitch noise
+SIM_BENCHES := carries ramp glitch power_up settle stability power noise offset cells
 sim: all
 	python3 benches/sim.py --jobs $(JOBS) --samples 2 $(SIM_BENCHES)
 

@@ -72,7 +72,7 @@ budget (`docs/error-budget.md`) gives each figure per corner from the same run.
 On a fresh machine of the project's kind (ngspice 45, Verilator, the SKY130 kit
 under `PDK_ROOT`, and the sign-off command `signoff`):
 
-    make sim     # the whole circuit at the typical corner, each bench once, printing its figures
+    make sim     # every bench at the typical corner, side by side, then one table of their figures
     make test    # signoff run, whole, on each configuration in signoff/ (what CI runs)
 
 `make cosim` alone builds the logic for d_cosim (`build/cosim/gouri_cosim.so`)
