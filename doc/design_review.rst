@@ -1,57 +1,141 @@
-GOURI: cases of the second review of the plan
-==============================================
+GOURI design review
+===================
 
-The second review read the plan (the architecture: blocks and ports, budgets,
-benches) and the specification; it simulated nothing. Each case below held for
-the plan as it then stood. Each entry says what was wrong, what GOURI does now,
-and which run shows it. Figures are quoted only from the runs named.
+Each failing case found by the reviews of the architecture, with its severity,
+the fix or the reason for none, and the test or run that covers it. R1 to R10
+come from the review of the first architecture, D1 to D3 from the review of its
+second version, R11 to R21 from the review of the first whole-circuit run.
+Severity is high where a row of the specification would fail, medium where a
+budget or target would, and low where only the evidence was missing.
+"Sign-off run" is ``signoff run signoff/gouri.toml`` made by ``.ci/run`` on a
+clean clone of the commit named in the README's results.
 
-1. Thermometer decoding after the register
-------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
 
-The plan registered D[9:0] and decoded after the register. At the major carry
-(code 511 to 512) D[9] and the lower bits reach the decoder at different
-times, so up to 31 cells may switch to DUMP and back; each drain node's charge
-then returns through R_FB, about 3 LSB averaged over a 500 ns sample. The
-co-simulated logic has no gate delays, the carries are measured statically,
-and no row looked at the output just after a clock edge.
-
-Now: ``rtl/gouri_logic.sv`` decodes ahead of the register, so T[62:0] and
-S[3:0] leave straight from flip-flops on one clock edge; reset still clears to
-code 0. The project's own row ``carry_glitch`` (bench ``glitch``) holds the
-error against the new static level, averaged over the 500 ns sample after the
-edge, within 0.25 LSB on the major carry both ways, through the logic and the
-transistor drivers, at every corner.
-
-2. The VB_SRC buffer's offset moves full scale
-----------------------------------------------
-
-The plan copied the replica cell's gate voltage to the array through a buffer
-outside the replica's loop. The buffer's offset then moves every unit current
-by gm/I times the offset (about 2.7 % at 2 mV and 0.15 V overdrive), so full
-scale moves by tens of LSB while linearity and code 0 hardly change; only code
-0 was measured under mismatch.
-
-Now: the replica cells' gates sit on the buffered VB_SRC line itself, inside
-the replica's loop, so the buffer's offset is removed by the loop
-(``spice/gouri_bias.spice``). The offset bench takes every mismatch draw at
-code 1023 as well as at code 0; the project's own row ``full_scale_span``
-holds VOUT(1023) - VOUT(0) within 20 LSB of 1023 VREF / 425, and a draw that
-misses it gives no zero-code offset figure. The new row found more than the
-case named: with the follower's offset inside the loop, the span still had a
-sigma of 13.7 LSB at tt, from the V-to-I pair's offset and the PMOS mirror's
-mismatch; both were enlarged (111 um^2 a pair device, W 16 L 8 mirror units).
-
-3. The bias-line buffers are feedback loops
--------------------------------------------
-
-The plan's stability bench covered the output amplifier and the V-to-I loop
-only, while VB_SRC and VB_CAS are driven by buffers that are themselves loops,
-with about 80 pF of array gate load; a buffer with little margin could ring
-and still settle, and the bias phase-margin row would not see it.
-
-Now: every loop of ``gouri_bias`` carries its own loop-gain probe, and the
-stability bench prints ``bias_pm_deg`` once for each loop (the V-to-I loop,
-the VB_SRC replica loop and the VB_CAS buffer's loop), each with the whole
-core as its load at code 1023, so the row ``bias_phase_margin`` binds on the
-lowest.
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - a full-scale rising step drives every cell into triode and kicks VB_SRC
+     - high
+     - class-AB follower on VB_SRC inside the replica loop, buffered VB_CAS; the replica's gates are filtered from the kick
+     - settle at every corner (time_ns, vbsrc_err_uv, vbsrc_err_3us_uv)
+   * - R2
+     - the class-A output stage is starved at code 1023, ff_cold
+     - high
+     - 500 uA output source; A0 measured over the span
+     - stability at codes 0, 512, 1023 (amp_pm_deg, amp_a0_db_code*)
+   * - R3
+     - a plain PMOS pair has no tail headroom at a 0.40 V input
+     - high
+     - pfet_01v8_lvt pairs in the output amplifier and the V-to-I
+     - stability (tail_headroom_*), every row at ss_cold
+   * - R4
+     - current matching sized at the typical overdrive
+     - high
+     - 224 um^2 of source gate a cell, sized at the cold overdrive
+     - cells on the extracted array, four draws a corner (unit_sigma)
+   * - R5
+     - the power-up row read as an accuracy test
+     - medium
+     - time to stay within 1 LSB of the end level; no figure if the end level misses by 20 LSB
+     - power_up at every corner
+   * - R6
+     - the noise budget left out the bias chain
+     - medium
+     - every source of the core counts in .noise
+     - noise at codes 512 and 1023 (noise_density, noise_total)
+   * - R7
+     - the summing node's capacitance grows with code
+     - high
+     - 3 pF lead capacitor across R_FB, tap filter of the same time constant
+     - stability at code 1023; settle; glitch
+   * - R8
+     - a capacitance-only extraction cannot see source-rail resistance
+     - medium
+     - met3 VSS plane fed at the array's centroid; the layout script prints the largest rail difference
+     - ``make layout`` (rail figure); error budget, rail resistance
+   * - R9
+     - the sign-off run must fit 30 minutes
+     - low
+     - offset as operating points, the Miller fault on the stability bench
+     - ``.ci/run`` prints its total time
+   * - R10
+     - the model's third known result contradicts the output equation
+     - medium
+     - the case is kept as written; a miss is listed with the arithmetic
+     - the model's tests (not built yet)
+   * - D1
+     - decoding after the register lets up to 31 cells glitch at the major carry
+     - high
+     - the decoders sit ahead of the register
+     - glitch at every corner (carry_glitch)
+   * - D2
+     - the VB_SRC buffer's offset moves the full scale
+     - high
+     - the replica's gates sit on the buffered line, inside its loop
+     - offset with 30 draws a corner (full_scale_span)
+   * - D3
+     - the bias-line buffers are loops with no margin shown
+     - medium
+     - a probe in every bias loop
+     - stability (bias_pm_deg for each loop)
+   * - R11
+     - output noise costs about 1.7 effective bits
+     - high
+     - RESULT_R11
+     - noise at every corner; power_up
+   * - R12
+     - every carry is short, most at ss_hot, and bows the INL
+     - high
+     - RESULT_R12
+     - carries (step_lsb, cmrr_db, inl_bow_lsb), cells (ro_mohm); model_check (not built yet)
+   * - R13
+     - ideal probe sources inside the product netlists
+     - medium
+     - probes only in the bench copy ``build/probed/gouri_core.spice``, written by ``benches/common/gen_probed.py``
+     - ``make check-netlists`` (no V, I, B, E, F, G or H element in spice/)
+   * - R14
+     - the drivers see ideal edges from the bridges
+     - medium
+     - a sky130_fd_sc_hd__buf_1 between each bridge and its driver
+     - glitch and settle
+   * - R15
+     - three limits within 10 % at ss_hot, crossings not run
+     - medium
+     - RESULT_R15
+     - crossing table in the error budget; power_up, glitch, offset
+   * - R16
+     - a resistor between the VB_SRC buffer and the array undoes R1
+     - high
+     - the buffer stays at the array; filtering goes ahead of it
+     - settle (vbsrc_err_uv at 400 ns and at 3 us)
+   * - R17
+     - a filter pole inside the fast trim loop leaves it no margin
+     - high
+     - RESULT_R17
+     - stability (bias_pm_deg_src)
+   * - R18
+     - no detector can tell when a slow loop may take over
+     - medium
+     - RESULT_R18
+     - power_up
+   * - R19
+     - the carry budget did not add up
+     - medium
+     - a signed sum a corner in the error budget
+     - carries (cmrr_term_lsb_j63, carry_error_sum_lsb)
+   * - R20
+     - Ro of 250 Mohm has little headroom at ss_hot
+     - medium
+     - RESULT_R20
+     - cells (ro_mohm, cas_vds_v), carries
+   * - R21
+     - the schematics carry no wire loads
+     - medium
+     - estimated capacitance on the core's long nets with the route assumed; the array is extracted
+     - stability, settle and glitch at every corner
