@@ -2,6 +2,7 @@ GOURI carries: the 63 MSB carries, code 16j-1 to 16j, codes held static
 * every code is an operating point of the whole core with the drives held static;
 * a failed point prints nan, because a failed op leaves the previous plot current
 .include benches/common/dut.inc
+.include benches/common/static.inc
 .include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 Vcode CODE 0 0

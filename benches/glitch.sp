@@ -2,6 +2,7 @@ GOURI glitch: the major carry 511 to 512 and back, through the logic
 * the error is taken against operating points at 511 and 512 with the drives held
 * static, and averaged over the 500 ns after each clock edge
 .include benches/common/dut.inc
+.include benches/common/logic.inc
 .include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 .param t0=1u tclk=500n

@@ -2,6 +2,7 @@ GOURI noise: output noise at codes 512 and 1023, small-signal estimate from .noi
 * the drives are held static and every device of the core is a source; ngspice has
 * no periodic noise analysis, so the clocked circuit's noise is this .noise estimate
 .include benches/common/dut.inc
+.include benches/common/static.inc
 .include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 Vcode CODE 0 0

@@ -3,6 +3,7 @@ GOURI offset: zero-code offset, untrimmed, under mismatch
 * RST_N low). A draw whose span misses 1023 VREF / 425 by more than 20 LSB gives no
 * offset, so a bias buffer offset that moves the span cannot pass.
 .include benches/common/dut.inc
+.include benches/common/static.inc
 .include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 Vcode CODE 0 0

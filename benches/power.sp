@@ -1,6 +1,7 @@
 GOURI power: supply, reference and bias power at mid-scale, through the logic
 * the 10 uA bias current is drawn from VDD, so VDD's power includes it
 .include benches/common/dut.inc
+.include benches/common/logic.inc
 .include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 .param t0=1u tclk=500n

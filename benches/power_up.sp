@@ -3,6 +3,7 @@ GOURI power_up: supply ramped from 0 V in 1 us, code 512 held
 * An end level more than 20 LSB from 0.400 V + 512 VREF / 425 gives no time, so a
 * stuck circuit cannot pass by settling somewhere else.
 .include benches/common/dut.inc
+.include benches/common/logic.inc
 .include spice/gouri_core.spice
 Vdd VDD 0 PWL(0 0 1u {vdd})
 .param t0=2.5u tclk=500n

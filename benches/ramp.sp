@@ -2,6 +2,7 @@ GOURI ramp: 128 codes across eight carries, through the logic, at 2 MS/s
 * each code's level is VOUT 490 ns after its clock edge, at the full rate. The
 * deviation is from the least-squares line, in LSB of that line's slope.
 .include benches/common/dut.inc
+.include benches/common/logic.inc
 .include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 .param t0=1u tclk=500n c0=456 nwarm=8

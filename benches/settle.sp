@@ -3,6 +3,7 @@ GOURI settle: full-scale step, rising and falling, through the logic
 * static, the LSB being their difference over 1023. A window that ends outside the
 * band gives its whole 4 us, and one that never enters it gives nan.
 .include benches/common/dut.inc
+.include benches/common/logic.inc
 .include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 .param t0=1u tclk=500n

@@ -1,21 +1,9 @@
 GOURI stability: loop gains of the output amplifier and the bias loops, noise
-* Rows amp_phase_margin and bias_phase_margin: at least 55 degrees at every
-* corner. Tian's method at each loop's probe pair (a 0 V source in series, x on
-* the driving side, and a 0 A source into x), two ac runs a loop:
-*   T = -1 / (1 - 1 / (2 (i1 vx2 - vx1 i2) + vx1 + i2)),  PM = 180 + phase(T)
-* at |T| = 1 (checked against a return ratio on a two-sided loaded loop).
-* Output amplifier: its whole loop in the core (R_FB, lead capacitor, SUM with
-* the switches of the cells that are on, 10 kohm || 10 pF) at codes 0, 512 and
-* 1023, drives held static. Bias: every loop of gouri_bias (the V-to-I, and the
-* VB_SRC and VB_CAS buffer and replica loops, second review case 3), at code
-* 1023; stability.bias_pm_deg is printed once a loop, so the lowest one binds.
-* Beside them: each loop's unity-gain frequency; the output amplifier's A0 at
-* codes 0, 512 and 1023 (VOUT 0.4, 0.9, 1.4 V), read as its loop gain at 1 Hz,
-* where R_FB into the high-impedance SUM feeds all of VOUT back (the cells'
-* output resistance leaves the feedback factor within 0.5 % of 1); each input
-* tail's headroom (Vds - Vdsat of the tail device, R3) and VB_SRC and VB_CAS,
-* at code 0; and the output noise density at 100 kHz at code 1023 (R6).
+* tian's method, two ac runs a probe: t = -1 / (1 - 1 / (2 (i1 vx2 - vx1 i2) + vx1 + i2))
+* a0 is the loop gain at 1 hz, where r_fb into the high-impedance sum feeds all of vout back
+* every bias loop prints bias_pm_deg, so the lowest one binds
 .include benches/common/dut.inc
+.include benches/common/static.inc
 .include build/probed/gouri_core.spice
 Vdd VDD 0 {vdd}
 Vcode CODE 0 0
@@ -24,7 +12,7 @@ Vrst RST_N 0 0
 Vstatic STATIC 0 {vdd}
 .control
 set num_threads=1
-* --- output amplifier loop, probe between SUM (x) and the amplifier's INN
+* output amplifier loop at codes 0, 512 and 1023
 foreach code 0 512 1023
   alter vcode dc = $code
   alter @v.xcore.vstb_amp[acmag] = 1
@@ -63,7 +51,7 @@ foreach code 0 512 1023
   alter @i.xcore.istb_amp[acmag] = 0
   destroy all
 end
-* --- bias loops of gouri_bias at code 1023 (every cell on, the array's real load)
+* bias loops at code 1023, every cell on
 alter vcode dc = 1023
 foreach lp vi src cas
   * x, the probe's driving side: RB (V-to-I feedback node), O1 (replica
@@ -109,8 +97,7 @@ foreach lp vi src cas
   alter @i.xcore.xbias.istb_{$lp}[acmag] = 0
   destroy all
 end
-* --- input tails' headroom (R3): Vds - Vdsat of each amplifier's tail device,
-* at code 0 (the output amplifier's inputs at 0.400 V)
+* tail headroom at code 0
 alter vcode dc = 0
 set prev = "$curplot"
 op
@@ -132,8 +119,7 @@ else
   echo "vb_cas_v = $&vb"
 end
 destroy all
-* --- output noise density at 100 kHz, code 1023 (R6): every source in the
-* circuit, the bias chain's included, referred to VOUT
+* output noise density at 100 khz, code 1023
 alter vcode dc = 1023
 alter @vref[acmag] = 1
 noise v(vout) vref lin 3 99k 101k

@@ -87,12 +87,12 @@ clean clone of the commit named in the README's results.
    * - R11
      - output noise costs about 1.7 effective bits
      - high
-     - RESULT_R11
+     - the class-AB follower's sink branch at a lower gm/I: 1642 to 1152 nV/rtHz at tt, code 1023; not met, the noise rows stand in the pending list; the slow trim loop with a counted start-up is not built
      - noise at every corner; power_up
    * - R12
      - every carry is short, most at ss_hot, and bows the INL
      - high
-     - RESULT_R12
+     - cascoded NMOS mirror in the output amplifier (CMRR CMRR_RANGE dB); folded W 16 L 1 cascode with VB_CAS 53 mV lower (Ro 178 Mohm at ss_hot, target 250 open)
      - carries (step_lsb, cmrr_db, inl_bow_lsb), cells (ro_mohm); model_check (not built yet)
    * - R13
      - ideal probe sources inside the product netlists
@@ -107,7 +107,7 @@ clean clone of the commit named in the README's results.
    * - R15
      - three limits within 10 % at ss_hot, crossings not run
      - medium
-     - RESULT_R15
+     - crossings run once (error budget, crossings); fast and hot at low supply fails and stands in the pending list; carry glitch GLITCH_WORST LSB; power_up 45.3 us at ss_hot against the 40 us target, pending
      - crossing table in the error budget; power_up, glitch, offset
    * - R16
      - a resistor between the VB_SRC buffer and the array undoes R1
@@ -117,12 +117,12 @@ clean clone of the commit named in the README's results.
    * - R17
      - a filter pole inside the fast trim loop leaves it no margin
      - high
-     - RESULT_R17
+     - no filter inside the trim loop: the noise change sits in the follower's bias branch; VB_SRC loop margin 69.6 to 74.6 deg
      - stability (bias_pm_deg_src)
    * - R18
      - no detector can tell when a slow loop may take over
      - medium
-     - RESULT_R18
+     - no slow mode is built, so no count is needed yet; it would join the logic with the slow trim loop
      - power_up
    * - R19
      - the carry budget did not add up
@@ -132,7 +132,7 @@ clean clone of the commit named in the README's results.
    * - R20
      - Ro of 250 Mohm has little headroom at ss_hot
      - medium
-     - RESULT_R20
+     - folded cascode and lower VB_CAS: 178 to 188 Mohm at ss_hot, 221 to 241 at tt; three attempts in the design notes; target open (pending ro-target)
      - cells (ro_mohm, cas_vds_v), carries
    * - R21
      - the schematics carry no wire loads

@@ -182,6 +182,7 @@ XCF VSS VBR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=20
 * cascode gates from vc0, not from the kicked vb_cas
 XRFC VC0 VBCR VSS sky130_fd_pr__res_high_po w=0.35 l=43.6
 XCFC VSS VBCR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=20
+* the array's source units and cascodes, inner nodes tied at qs
 XQ0_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ0_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ0_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18

@@ -273,8 +273,29 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     (128 points) ran past its 30 minutes at ss_hot. Neither a larger
     iteration limit, skipping the first Newton pass, KLU nor a shunt
     conductance helped (a two-point scratch deck at tt: 56 to 76 s each).
-    Fix: the carries bench may run 90 minutes.
+    First fix: the carries bench may run 90 minutes. That was not enough:
+    in the sign-off run of 0f8d3d4 the ss_hot carries reached 70 of their
+    128 points in 68 minutes. A two-point deck at ss_hot took 112 s with the
+    buffers and 63 s without them, with the same VOUT to the last digit.
+    Fix: the operating-point benches (carries, offset, stability, noise)
+    drive T and S from the code's levels alone (gouri_static_io), and the
+    transient benches keep the logic and a buffer a line (gouri_logic_io).
+    The operating points see no edge, so nothing the buffers test is lost;
+    offset and noise at tt printed the same figures as before (offset with
+    two draws, noise).
 48. **`make sim` failed on a missed row.** `signoff sim` exits non-zero when a
     row misses, so the noise rows stopped the table. Fix: the script lists
     missed rows under its table and fails only on a crash, a missing figure
     or nan.
+49. **Output noise, attempts 1 and 2.** The noise bench's density at 100 kHz,
+    code 1023, was 1642 nV/rtHz at tt (noise, tt), against 150. Attempt 1
+    (before this bench existed, the bias generator's scratch deck): 50 pF on
+    NU and on VB0 took VB_SRC's own noise from 150 to 111 nV/rtHz but slowed
+    start-up from 17 to 32-37 us; not kept. Attempt 2: the class-AB
+    follower's sink branch at a lower gm/I, its reference NU carried by four
+    long W 8 L 8 diodes at 4 Iu and its sinks XNS at W 8 L 8, with the V-to-I's
+    second stage doubled: 1152 nV/rtHz and 690 uV rms at tt, code 1023 (noise,
+    sign-off run of the README), kept. No third attempt is recorded yet. What
+    is left enters through the VB_SRC trim loop's reference (the V-to-I mirror
+    copies and the replica); a slow trim loop with a counted fast start-up in
+    the logic is the remaining step, not built.

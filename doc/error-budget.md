@@ -1,217 +1,234 @@
-# GOURI error budget (first version)
+# GOURI error budget
 
-What sets each figure of GOURI, what it was given, and what the circuit does.
-Measured figures are from the sign-off run of commit 8a1144b on 2026-12-22
-(`.ci/run` on a clean clone, `make test`: `signoff run signoff/gouri.toml`),
-read from that run's `build/signoff/gouri/spec/` logs, unless a line names
-another source. The limits are the specification's; the budgets and targets
-are the architecture's (Budgets).
+This budget states what sets each figure of GOURI, what it was given, and what
+the circuit does. Unless a line names another source, measured figures come
+from the sign-off run named in the README's results (`.ci/run` on a clean
+clone, `signoff run signoff/gouri.toml`), read from that run's
+`build/signoff/gouri/spec/BENCH/CORNER/run.log`. The current-cell array is the
+drawn one, extracted with capacitance only; every other block is a schematic
+with junction areas and the estimated wire loads of the wire-load section. The
+limits are the specification's; budgets and targets are the architecture's.
 
-## 1. The matching rule and the 99 % yield
+## Matching and yield
 
-The hybrid matching rule (the journal article on the segmentation and
-matching precision of the R-I DAC, section 5) sizes the current units to a
-relative sigma of 2^-(2k+m+2) and the resistors to 2^-(k+4): at k = 4, m = 6,
-eps = 2^-8 = 0.39 % and delta = 2^-4 = 6.25 %. The rule sets sigmas, not a
-yield: by the architecture's planning arithmetic (Budgets, yield; not a project
-run) the output equation at the rule's sizing keeps only about 72 % of draws
-inside 0.5 LSB DNL and 1 LSB INL, about 99.5 % at eps 0.39 %, delta 2 %, and
-more than 99.9 % at eps 0.30 %, delta 1 %. GOURI is therefore sized tighter
-than the rule: eps <= 0.30 % at every corner, delta about 1 %. The model
-(not built yet) will recompute this trade from the measured sigmas; the
-dnl_inl_yield row is on the pending list until then.
+The hybrid matching rule (the journal article on segmentation and matching
+precision of the R-I hybrid DAC, section 5) sizes the current units to a
+relative sigma of 2^-(2k+m+2) and the resistors to 2^-(k+4). At k = 4 and
+m = 6 that is eps = 2^-8 = 0.39 % and delta = 2^-4 = 6.25 %. The rule sets
+sigmas, not a yield. By the architecture's planning arithmetic (not a project
+run) the output equation keeps only about 72 % of draws inside 0.5 LSB DNL and
+1 LSB INL at the rule's sizing, and more than 99.9 % at eps 0.30 % and delta
+1 %. GOURI is sized to eps <= 0.30 % at every corner and delta about 1 %. The
+model, which is not built yet, will recompute the trade from measured sigmas.
 
-**delta**, from the kit's res_high_po mismatch parameters (body 2.06 %/sqrt(w l)
-on the body's effective w and l, head 6.3 %/sqrt(w) on a head of about
-345.8/(w + 0.156) ohm), for the unit w = 2.85 um, l = 3.13 um: body 385 ohm at
-0.66 %, head 115 ohm at 3.6 %, so the unit's 500 ohm has a sigma of 4.9 ohm,
-delta = 0.98 %. Arithmetic on the kit's model file; no simulation.
+delta follows from the kit's res_high_po mismatch parameters for the unit
+w = 2.85 um, l = 3.13 um. The body (385 ohm) has 0.66 % and the head (115 ohm)
+3.6 %, so the 500 ohm unit has a sigma of 4.9 ohm, delta = 0.98 %. This is
+arithmetic on the kit's model file, not a simulation.
 
-**eps**, the cells bench (64 unit currents of the schematic array into
-0.400 V, four mismatch draws a corner; row unit_sigma, at most 0.4 %):
+eps is taken from the cells bench, 64 unit currents of the extracted array into
+0.400 V with the array biased by gouri_bias, four draws a corner (row
+unit_sigma, at most 0.4 %):
 
-| corner | sigma of the 64 currents, draws 1 to 4 (%) | mean (uA) |
-|---|---|---|
-| tt | 0.254 0.270 0.227 0.241 | 1.998 |
-| ss_cold | 0.297 0.314 0.267 0.283 | 1.997 |
-| ss_hot | 0.226 0.239 0.201 0.214 | 1.998 |
-| ff_cold | 0.301 0.319 0.271 0.288 | 1.997 |
+EPS_TABLE
 
-The source gate is 224 um^2 a cell (four units W 2.8 um, L 20 um), sized at
-the coldest overdrive (architecture, R4).
+The source gate is 224 um^2 a cell (four units W 2.8 um, L 20 um), sized at the
+coldest overdrive. The 0.30 % target is missed in EPS_MISSES (pending,
+eps-target).
 
-## 2. The cells' headroom at a 0.400 V summing node
+## Headroom at a 0.400 V summing node
 
-Carries bench, code 1023 (every cell on), cell 0; budget: source Vds at least
-Vov + 40 mV, cascode Vds at least Vdsat + 40 mV, switch drop at most 10 mV.
+Carries bench at code 1023 (every cell on), cell 0. Budget: source Vds at
+least Vov + 40 mV, cascode Vds at least Vdsat + 40 mV, switch drop at most
+10 mV. The cells bench gives Ro of one cell with its drain at 0.400 and
+0.419 V (the least of its draws).
 
-| corner | source Vds - Vdsat (V) | cascode Vds - Vdsat (V) | switch drop (mV) |
-|---|---|---|---|
-| tt | 0.107 | 0.090 | 2.65 |
-| ss_cold | 0.119 | 0.129 | 2.79 |
-| ss_hot | 0.100 | 0.068 | 3.80 |
-| ff_cold | 0.117 | 0.117 | 1.76 |
+HEADROOM_TABLE
 
-The cascode's margin is smallest at ss_hot; VB_CAS comes from a cell-density
-diode plus 2 Iu through 108 Ru, so that it follows the windows' temperature
-slope (design note 28).
+The cascode is W 16 um, L 1 um in two fingers sharing the drain, with VB_CAS
+from a cell-density diode plus 2 Iu through 80 Ru. A lower VB_CAS raises the
+cascode's gain and lowers the source's output resistance faster, and the
+product is flat within 2 % between 40 and 55 mV below the first design's level
+(design notes, 44). Scratch decks of one cell put the source's Vds - Vdsat at
+79 mV or more at every corner.
 
-## 3. Input common-mode headroom
+## Input common mode
 
-Stability bench, code 0 (the output amplifier's inputs at 0.400 V): the tail
-device's Vds - Vdsat of each amplifier, the margin left above saturation.
-Budget: the tail keeps at least 0.3 V at ss_cold, 1.71 V (architecture, input
-common mode); the printed margin is the stricter figure, so a margin of 0.29 V
-at ss_cold means a tail Vds of 0.29 V plus its Vdsat.
+Stability bench at code 0 (the output amplifier's inputs at 0.400 V): each
+tail device's Vds - Vdsat. Budget: at least 0.3 V of tail Vds at ss_cold.
 
-| corner | output amplifier (V) | V-to-I (V) | replica amplifier A2 (V) | VB_CAS buffer (V) |
+| corner | output amplifier (V) | V-to-I (V) | replica amplifier (V) | VB_CAS buffer (V) |
 |---|---|---|---|---|
-| tt | 0.501 | 0.796 | 0.625 | 0.157 |
-| ss_cold | 0.286 | 0.512 | 0.361 | 0.167 |
-| ss_hot | 0.414 | 0.700 | 0.518 | 0.118 |
-| ff_cold | 0.581 | 0.864 | 0.711 | 0.198 |
+| tt | 0.502 | 0.796 | 0.625 | 0.111 |
+| ss_cold | 0.287 | 0.512 | 0.361 | 0.122 |
+| ss_hot | 0.415 | 0.700 | 0.518 | 0.073 |
+| ff_cold | 0.581 | 0.864 | 0.711 | 0.152 |
 
-The VB_CAS buffer's nfet_01v8_lvt pair sits at about 0.93 V, so its tail has
-the least room; it carries no signal.
+## The carry as a signed sum
 
-## 4. Kick and settling
+At each carry the tap falls from 15 to 0, so the amplifier's common mode and
+every on cell's drain fall 15 LSB (14.7 mV) while the cells' current rises by
+one unit. Carry j is then, in LSB,
 
-The 400 ns budget is split into slewing (at most 150 ns) and linear settling
-(7.6 time constants to 0.5 LSB). Settle bench, through the logic, full-scale
-steps each way, time from the clock edge to the last exit from 0.5 LSB about
-the static level, and VB_SRC's error 400 ns after the rising edge (R1; budget
-50 uV, 0.5 LSB):
+    step(j) - 1 = ratio + cmrr + ro(j) + remainder,
+    cmrr  = -(change of the amplifier's input error) / LSB,
+    ro(j) = -16 j dV / (Ro Iu),
 
-| corner | rise (ns) | fall (ns) | VB_SRC error at 400 ns (uV) |
-|---|---|---|---|
-| tt | 271 | 153 | 1.9 |
-| ss_cold | 287 | 217 | 1.5 |
-| ss_hot | 334 | 213 | -1.6 |
-| ff_cold | 217 | 154 | 2.8 |
+with dV the common-mode step, Ro and Iu from the cells bench and the ratio
+terms (I_R / Iu and R_FB / 16 Ru) the same at every carry. The carries bench
+prints the steps, the CMRR (the least over the 63 carries), the CMRR term at
+j = 63, the sum of the 63 carry errors and the INL bow that the carries imply
+with uniform string steps and end-point LSB:
 
-The rising step is the longer: the 63 cells pull SUM down and into triode,
-the amplifier slews (9.3 to 15.5 V/us in the block's design-time bench), and
-VB_SRC's kick recovers through the class-AB follower.
-The kick no longer reaches the slow replica loop (design notes 25, 33, 37).
+    inl(16 j + b) = sum(e_1 .. e_j) - (15 j + b) E / 960,   E = sum(e_1 .. e_63).
 
-## 5. Carries and the ramp
+CARRY_TABLE
 
-Carries bench (operating points, drives static; row 0.5 to 1.5 LSB):
+Targets at every corner: each carry within 0.95 to 1.05 LSB, INL bow at most
+0.3 LSB, CMRR at least 60 dB, Ro toward 250 Mohm (the row stays 0.5 to
+1.5 LSB). CARRY_TEXT
 
-| corner | smallest carry (LSB) | largest carry (LSB) | VOUT(0) (V) | VOUT(1023) (V) | LSB (mV) |
-|---|---|---|---|---|---|
-| tt | 0.920 | 0.971 | 0.3994 | 1.3996 | 0.9778 |
-| ss_cold | 0.971 | 0.996 | 0.3997 | 1.4002 | 0.9779 |
-| ss_hot | 0.829 | 0.905 | 0.3989 | 1.3985 | 0.9771 |
-| ff_cold | 0.961 | 0.994 | 0.3996 | 1.4002 | 0.9780 |
+## Carry glitch
 
-The carries sit a few hundredths of an LSB under 1: 5e-5 of ratio between
-the string's LSB and a sixteenth of a cell's step moves every carry by about
-1024 times that. The 128-code ramp through the logic at tt (row 0.25 LSB):
-0.028 LSB. The project's own carry_glitch row (second review, case 1), the
-mean error over the 500 ns after the major carry's clock edge, at most
-0.25 LSB:
+Glitch bench, the major carry through the logic both ways: the output's error
+against the new static level, averaged over the 500 ns after the clock edge
+(project row carry_glitch, 0.25 LSB; target 0.2 LSB):
 
-| corner | 511 to 512 (LSB) | 512 to 511 (LSB) |
+GLITCH_TABLE
+
+The rising carry keeps the new cell's turn-on charge: its drain node falls
+from about VDD - Vgs, since DUMP is VDD, to SUM.
+
+## Settling and the bias kick
+
+Settle bench, through the logic, full-scale steps each way, the last exit from
+0.5 LSB about the static level, and VB_SRC's error 400 ns and 3 us after the
+rising edge (budget 50 uV at 400 ns):
+
+| corner | rise (ns) | fall (ns) | VB_SRC error at 400 ns (uV) | at 3 us (uV) |
+|---|---|---|---|---|
+| tt | 251.1 | 143.0 | 11.1 | -0.9 |
+| ss_cold | 295.5 | 212.1 | 7.3 | 0.7 |
+| ss_hot | 377.9 | 207.9 | 9.2 | 0.1 |
+| ff_cold | 213.4 | 159.1 | 12.2 | -0.8 |
+
+The rising step is the longer. The 63 cells pull SUM down and into triode, the
+amplifier slews (10.5 V/us rising at ss_hot in the amplifier's scratch deck),
+and VB_SRC's kick recovers through the class-AB follower. The rise at ss_hot, 378 ns, is the thinnest margin of the settling row. It
+grew from 334 ns with the wider cascode (about 6 fF more a cell on SUM at
+code 1023).
+
+## Loops
+
+Stability bench, Tian's method at each loop's probe in the probed copy of the
+core. Output amplifier at codes 0, 512 and 1023, bias loops at code 1023 (row
+55 degrees, target 60):
+
+| corner | amplifier PM, codes 0 / 512 / 1023 (deg) | UGF (MHz) | A0 at VOUT 0.4 / 0.9 / 1.4 V (dB) | V-to-I PM | VB_SRC loop PM | VB_CAS loop PM |
+|---|---|---|---|---|---|---|
+| tt | 85.9 / 80.1 / 71.7 | 16.7 / 12.9 / 10.4 | 91.5 / 92.0 / 90.1 | 72.9 | 72.4 | 89.8 |
+| ss_cold | 83.7 / 90.0 / 83.1 | 29.9 / 18.2 / 13.0 | 98.1 / 97.7 / 94.5 | 79.0 | 72.7 | 89.8 |
+| ss_hot | 91.9 / 86.1 / 77.7 | 14.2 / 10.5 / 8.0 | 88.0 / 88.9 / 85.3 | 81.3 | 74.6 | 89.8 |
+| ff_cold | 78.7 / 72.7 / 62.9 | 21.8 / 17.2 / 13.8 | 94.9 / 94.8 / 92.7 | 64.0 | 69.6 | 89.9 |
+
+The amplifier's unity-gain frequency at ss_hot, code 1023, is 8.0 MHz, at the
+architecture's floor. The VB_CAS buffer's tail keeps 73 mV above Vdsat at
+ss_hot, down from 118 mV with VB_CAS 53 mV lower; it carries no signal.
+
+## Start-up
+
+Power_up bench, supply ramped from 0 V in 1 us, code 512 (row 50 us, target
+40 us):
+
+POWERUP_TABLE
+
+## Offset and full scale
+
+Zero-code offset, untrimmed, 30 draws a corner (row: 3 sigma at most 10 mV).
+Budget: amplifier sigma at most 2 mV (lvt pair 111 um^2 a device; the
+cascoded mirror in weak inversion brings the amplifier's own sigma to 1.96 mV
+in its scratch deck at ss_hot, with a systematic part under 0.05 mV), string
+and gain terms under 0.2 mV, off-cell leakage under 0.5 mV. Full-scale span,
+the project's row full_scale_span, within 20 LSB of 1023 VREF / 425 (target
+15 LSB):
+
+OFFSET_TABLE
+
+The span moves with I_ref, set by the V-to-I pair's offset and the PMOS I_ref
+and copy groups' mismatch. R_bias (85 Ru) against R_FB (16 Ru) adds about
+0.27 % (2.7 LSB) at delta = 0.98 %.
+
+## Power
+
+Power bench, code 512 through the logic, averaged over a transient (row
+2.0 mW at tt): POWER_FIGURE.
+
+## Noise
+
+Noise bench, .noise of VOUT with the drives held static (an estimate from
+small-signal noise: ngspice has no periodic noise analysis), density at
+100 kHz and the integral over 1 kHz to 1 MHz. Project rows: at most
+150 nV/rtHz and LSB/sqrt(12) = 282 uV rms.
+
+NOISE_TABLE
+
+Not met. Noise on VB_SRC reaches VOUT with the gain 63 gm_cell R_FB, about 10
+at code 1023. Quieting the class-AB follower's bias branches took tt from 1642
+to 1152 nV/rtHz at code 1023. What is left enters through the VB_SRC trim
+loop's reference and the V-to-I mirror. Meeting 150 nV/rtHz takes a slow trim
+loop (crossover 1 to 2 kHz) with a fast start-up mode that the logic leaves
+after a count, which is not built (design notes, 49).
+
+## Source-rail resistance
+
+A capacitance-only extraction cannot show the VSS rail's resistance at DC.
+The array's VSS is a met3 plane fed at the array's centroid. `make layout`
+solves the drawn plane (56 mohm/sq, the kit's highest met3 value) with 128 uA
+fed at the centroid: the largest source difference between two cells is
+2.18 uV (17 mohm), which at gm/Id 12.8 /V is a systematic spread of 0.0028 %
+(target 0.05 %). The model adds it.
+
+## Wire loads
+
+Until the core is drawn, `spice/gen_core.py` puts an estimated capacitance on
+each long net of gouri_core, at about 0.15 fF/um on met1 and met2:
+
+| net | load (fF) | route assumed |
 |---|---|---|
-| tt | 0.095 | 0.163 |
-| ss_cold | 0.188 | 0.154 |
-| ss_hot | 0.225 | 0.123 |
-| ff_cold | 0.033 | 0.162 |
+| SUM | 100 | 63 switch drains along the 230 um array edge, 300 um to the amplifier |
+| VP, VPF | 15 each | tree to tap filter, tap filter to amplifier, 100 um each |
+| VB_SRC, VB_CAS | 30 each | bias generator to the array, 200 um |
+| VOUT | 45 | amplifier to the pin and R_FB, 300 um |
+| T[i] | 45 each | logic to the driver row, 300 um |
+| ON[i], ONB[i] | 8 each | driver to its switch, 50 um |
 
-The tap filter (32 Ru and C_VP) gives the tap's step the lead capacitor's
-time constant; the rising carry keeps the new cell's 6 fC turn-on charge
-(DUMP is VDD, so the cell's drain node swings), the falling one does not; the
-largest mean error, 0.225 LSB, is the rising carry at ss_hot, close to the
-row's 0.25 LSB.
+The array's own wiring comes from its extraction (8.3 pF in all, 2.9 pF of it
+on VB_SRC against about 120 pF of gate).
 
-## 6. Offset and full scale
+## Crossings
 
-Zero-code offset, untrimmed (row: 3 sigma at most 10 mV, 30 draws a corner);
-budget: amplifier sigma at most 2 mV (lvt pair 111 um^2 a device at
-10.9 mV um: 1.46 mV for the pair, by Pelgrom's rule), string and gain terms
-under 0.2 mV, off-cell leakage under 0.5 mV, target 3 sigma at most 7 mV.
-The amplifier's mirror drains sit at different voltages, a systematic -0.6
-to -1.25 mV (the block's design-time bench). Full-scale span (project row
-full_scale_span, second review case 2: within 20 LSB of 1023 VREF / 425):
+Each block's shortest bench, run once outside CI at the crossings that the
+specification's ranges allow, with `signoff sim benches/crossings.toml BENCH
+--corner CROSSING` (two mismatch draws for cells and offset). Slow and cold
+(ss, 1.71 V, -40 C) is the ss_cold corner of every sign-off run.
 
-| corner | zero-code offset: mean, sigma, worst of mean +- 3 sigma (mV) | span error: least, greatest, sigma (LSB) |
-|---|---|---|
-| tt | -0.74, 1.43, 5.04 (30 draws) | -16.0, 8.6, 6.7 (30 draws) |
-| ss_cold | -0.42, 1.45, 4.75 (30 draws) | -16.9, 10.1, 7.2 (30 draws) |
-| ss_hot | -1.19, 1.46, 5.56 (30 draws) | -18.2, 10.2, 7.6 (30 draws) |
-| ff_cold | -0.48, 1.41, 4.73 (30 draws) | -15.9, 9.0, 6.8 (30 draws) |
+| block | bench | crossing | figure | result |
+|---|---|---|---|---|
+| gouri_iarray | cells | ff, 1.71 V, 85 C, res and cap low | unit sigma 0.191 to 0.209 %, Ro 94 to 145 Mohm | row met; mean current differs by 6 % between the two draws (the bias does not regulate, below) |
+| gouri_iarray | cells | ss, 1.71 V, 85 C, res and cap low | unit sigma 0.188 to 0.201 %, Ro 88 to 125 Mohm | row met |
+| gouri_iarray | cells | ff, 1.89 V, -40 C, res and cap high | unit sigma 0.282 to 0.302 %, Ro 417 to 466 Mohm | row met |
+| gouri_amp, gouri_bias | stability | ff, 1.71 V, 85 C, res and cap low | amplifier PM 59.4 to 76.0 deg, bias loops 86.5 to 119 deg | row met; the VB_SRC loop's margin of 119 deg is that of a loop at its limit |
+| gouri_amp, gouri_bias | stability | ss, 1.71 V, 85 C, res and cap low | amplifier PM 58.7 to 76.1 deg, bias loops 70.2 to 89.9 deg | rows met, amplifier under the 60 deg target |
+| gouri_amp, gouri_bias | stability | ff, 1.89 V, -40 C, res and cap high | amplifier PM 82.7 to 89.9 deg, bias loops 74.0 to 89.8 deg | rows met |
+| gouri_bias | power_up | ff, 1.71 V, 85 C, res and cap low | end level 107.9 LSB below 0.400 V + 512 VREF / 425, no time | **fails** |
+| gouri_bias | power_up | ss, 1.71 V, 85 C, res and cap low | 34.1 us | row met |
+| gouri_bias | power_up | ff, 1.89 V, -40 C, res and cap high | 31.8 us | row met |
+| string, tree, switches, amplifier | offset | ff, 1.71 V, 85 C, res and cap low | span error -49.6 and 6.1 LSB, no zero-code figure in the first draw | **fails** |
+| string, tree, switches, amplifier | offset | ss, 1.71 V, 85 C, res and cap low | zero code -4.65 to 0.95 mV, span -1.6 to 1.0 LSB | rows met |
+| string, tree, switches, amplifier | offset | ff, 1.89 V, -40 C, res and cap high | zero code -4.55 to 0.81 mV, span 1.6 to 3.8 LSB | rows met |
 
-The span moves with I_ref: the V-to-I pair's offset and the PMOS I_ref and
-copy groups' mismatch set it (design note 35); R_bias (85 Ru) against R_FB
-(16 Ru) adds about 0.27 % (2.7 LSB) at delta = 0.98 %.
-
-## 7. Power
-
-Power bench, code 512 through the logic, averaged over 2 to 4 us (row
-2.0 mW at tt): 1.367 mW (759 uA from the supply). Budget: output stage 500 uA, off cells at most
-125 uA, bias buffers at most 150 uA, amplifiers and mirrors at most 60 uA.
-
-## 8. Noise at code 1023
-
-Stability bench, .noise of VOUT at 100 kHz, code 1023, every source of the
-core (budget 150 nV/rtHz, architecture and R6):
-
-| corner | noise at 100 kHz, code 1023 (nV/rtHz) |
-|---|---|
-| tt | 1642 |
-| ss_cold | 1502 |
-| ss_hot | 1817 |
-| ff_cold | 1443 |
-
-**Not met, by about ten times.** VB_SRC carries 114 to 165 nV/rtHz at
-100 kHz (the block's design-time bench), and the 63 on cells turn it into
-output noise with the gain 63 gm_cell R_FB, about 10. The amplifier's own
-share is 17 to 24 nV/rtHz (its design-time bench). See the design notes
-("VB_SRC noise") for the attempt made and what remains; it stands on the
-pending list (noise-budget).
-
-## 9. Where the first cut departs from the architecture
-
-- **Tap filter.** The architecture puts the tap straight on the amplifier's
-  + input. GOURI adds 32 Ru and C_VP (1.1 pF) there, so that a carry's tap
-  step and cell step reach VOUT with the same time constant (design note 34).
-- **Amplifier.** Cascodes on the lvt pair (gated at VSS) and a regular-Vt
-  PMOS output source: the 10 kohm load holds the class-A output stage to
-  25 to 28 dB at 1.4 V. A0 is still 71.8 dB at ss_hot, 1.4 V, under the
-  74 dB target (section 10; pending: amp-gain-target).
-- **Bias.** VB_SRC is a class-AB follower trimmed by the replica's loop (the
-  replica's gates on the buffered line, second review case 2), not a buffer
-  copying a replica's gate; VB_CAS is a cell-density diode plus 2 Iu through
-  108 Ru, copied by a unity-gain buffer. The PMOS mirror unit is W 16 L 8.
-- **Ports.** gouri_rfb, gouri_rstring and gouri_tmux carry a VSS pin (the
-  resistors' body and the pass gates' bulk); gouri_rstring's TAP0 is its BOT.
-- **Lead capacitor.** 3 pF (38.7 x 38.7 um of cap_mim_m3_1): 6 pF settled too
-  slowly (design note 15).
-
-## 10. Amplifier gain and bias levels
-
-Stability bench: A0 is the output amplifier's loop gain at 1 Hz at codes 0,
-512 and 1023, where R_FB into the high-impedance SUM feeds all of VOUT back;
-VB_SRC and VB_CAS at code 0 (the VB_CAS windows for a cell drain at 0.395 V,
-from the cells' design-time benches: tt 0.850 to 0.950 V, ss_cold 0.870 to
-1.032, ss_hot 0.878 to 0.914, ff_cold 0.832 to 0.998). Target: A0 at least
-74 dB over 0.4 to 1.4 V at every corner.
-
-| corner | A0 at VOUT 0.4 / 0.9 / 1.4 V (dB) | VB_SRC (V) | VB_CAS (V) |
-|---|---|---|---|
-| tt | 79.5 / 79.1 / 76.3 | 0.704 | 0.907 |
-| ss_cold | 82.7 / 82.0 / 78.5 | 0.741 | 0.941 |
-| ss_hot | 76.8 / 76.6 / 71.8 | 0.686 | 0.890 |
-| ff_cold | 81.9 / 81.1 / 78.5 | 0.728 | 0.931 |
-
-A0 misses the target at ss_hot, VOUT 1.4 V, by 2.2 dB; the model's gain-error
-term (not built yet) will carry the measured curve. The loops' phase margins
-from the same run:
-
-| corner | amp PM code 0 / 512 / 1023 (deg) | amp UGF code 0 / 512 / 1023 (MHz) | V-to-I PM (deg) | VB_SRC loop PM | VB_CAS loop PM |
-|---|---|---|---|---|---|
-| tt | 86.9 / 81.6 / 73.6 | 16.3 / 13.9 / 11.9 | 70.4 | 71.5 | 89.9 |
-| ss_cold | 85.9 / 89.6 / 84.0 | 29.8 / 20.9 / 15.4 | 80.1 | 72.4 | 89.8 |
-| ss_hot | 92.3 / 87.2 / 80.0 | 13.2 / 11.0 / 9.0 | 80.3 | 73.6 | 89.9 |
-| ff_cold | 80.7 / 74.6 / 64.7 | 22.0 / 18.8 / 15.7 | 61.2 | 68.9 | 89.9 |
+Fast and hot at low supply, gouri_bias stops regulating VB_SRC. The replica's
+drain sits at 0.46 to 0.47 V against 0.398 V (cells bench in a scratch copy of
+the tree), so the VB_SRC trim loop has run out of range and the cells carry
+less than I_ref / 5; the full scale falls by up to 108 LSB. It is not mended
+yet and stands in the pending list (crossing-ff-hot-low).
