@@ -92,7 +92,7 @@ clean clone of the commit named in the README's results.
    * - R12
      - every carry is short, most at ss_hot, and bows the INL
      - high
-     - cascoded NMOS mirror in the output amplifier (CMRR CMRR_RANGE dB); folded W 16 L 1 cascode with VB_CAS 53 mV lower (Ro 178 Mohm at ss_hot, target 250 open)
+     - cascoded NMOS mirror in the output amplifier: CMRR 84.6 to 94.5 dB at tt, ss_cold and ff_cold (carries), 76.4 dB at ss_hot (the amplifier's scratch deck of the core); the Ro and carry targets stay open (pending ro-target, carry-target)
      - carries (step_lsb, cmrr_db, inl_bow_lsb), cells (ro_mohm); model_check (not built yet)
    * - R13
      - ideal probe sources inside the product netlists
@@ -102,12 +102,12 @@ clean clone of the commit named in the README's results.
    * - R14
      - the drivers see ideal edges from the bridges
      - medium
-     - a sky130_fd_sc_hd__buf_1 between each bridge and its driver
+     - a sky130_fd_sc_hd__buf_1 between each bridge and its driver in the transient benches; the operating-point benches have no logic and no edge
      - glitch and settle
    * - R15
      - three limits within 10 % at ss_hot, crossings not run
      - medium
-     - crossings run once (error budget, crossings); fast and hot at low supply fails and stands in the pending list; carry glitch GLITCH_WORST LSB; power_up 45.3 us at ss_hot against the 40 us target, pending
+     - crossings run once (error budget, crossings); fast and hot at low supply fails and stands in the pending list; carry glitch in the error budget; power_up 45.3 us at ss_hot against the 40 us target, pending
      - crossing table in the error budget; power_up, glitch, offset
    * - R16
      - a resistor between the VB_SRC buffer and the array undoes R1
@@ -132,7 +132,7 @@ clean clone of the commit named in the README's results.
    * - R20
      - Ro of 250 Mohm has little headroom at ss_hot
      - medium
-     - folded cascode and lower VB_CAS: 178 to 188 Mohm at ss_hot, 221 to 241 at tt; three attempts in the design notes; target open (pending ro-target)
+     - three attempts in the design notes; the best, a folded W 16 L 1 cascode with a lower VB_CAS (178 Mohm at ss_hot), raised the carry glitch past its row and was taken back; 132 Mohm at ss_hot; target open (pending ro-target)
      - cells (ro_mohm, cas_vds_v), carries
    * - R21
      - the schematics carry no wire loads

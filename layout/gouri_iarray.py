@@ -13,7 +13,7 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "spice"))
-from gen_iarray import NCELL, NUNIT, SRC_W, SRC_L, CAS_W, CAS_L, CAS_NF  # noqa: E402
+from gen_iarray import NCELL, NUNIT, SRC_W, SRC_L, CAS_W, CAS_L  # noqa: E402
 
 # placement, top row first: a number is a source unit of that cell with its gate on
 # VB_SRC, "N/VSS" one with its gate on VSS, "--" a dummy (gate, drain and source on VSS)
@@ -188,8 +188,7 @@ def build():
     height = rows * PITCH_Y
 
     # cascode row and the connection of each cell's bus to its cascode
-    cas_len = (CAS_NF + 1) * END + CAS_NF * CAS_L
-    cas_x0 = snap((width - (NCELL - 1) * CAS_PITCH - cas_len) / 2)
+    cas_x0 = snap((width - (NCELL - 1) * CAS_PITCH - (2 * END + CAS_L)) / 2)
     cascode_x = [snap(cas_x0 + i * CAS_PITCH) for i in range(NCELL)]
     connectors = [(x + 0.015, x + 0.275) for x in cascode_x]
 
@@ -258,30 +257,21 @@ def build():
         draw.box("via", a + 0.055, b0 + 0.055, a + 0.205, b0 + 0.205)
         draw.box("met2", a, cas_top - 0.635, a + 0.26, b0 + 0.29)
 
-    # cascodes: fingers between alternating source and drain columns, sources up to the
-    # bus, drains down to the C pin, each gate on the VB_CAS rail
-    finger = CAS_W / CAS_NF
-    cas_y = cas_top - finger
-    step = END + CAS_L
-    sources = [k * step for k in range(0, CAS_NF + 1, 2)]
-    drains = [k * step for k in range(1, CAS_NF + 1, 2)]
+    # cascodes: source up to the bus, drain down to the C pin, gate on the VB_CAS rail
+    cas_y = cas_top - CAS_W
+    cas_len = 2 * END + CAS_L
     for i, x in enumerate(cascode_x):
         draw.box("diff", x, cas_y, x + cas_len, cas_top)
-        for k in range(CAS_NF):
-            gate = x + END + k * step
-            draw.box("poly", gate, cas_y - 0.44, gate + CAS_L, cas_top + 0.13)
-            gx = gate + (CAS_L - 0.17) / 2
-            draw.box("licon", gx, cas_y - 0.36, gx + 0.17, cas_y - 0.19)
-            draw.box("li1", gx, cas_y - 0.46, gx + 0.17, cas_y - 0.09)
-            draw.box("mcon", gx, cas_y - 0.36, gx + 0.17, cas_y - 0.19)
-        for s in sources:
-            contact_column(draw, x + s, cas_y, cas_top, via1=(cas_top - 0.55,))
-        draw.box("met2", x + sources[0] + 0.015, cas_top - 0.635, x + sources[-1] + 0.275, cas_top - 0.315)
-        for d in drains:
-            contact_column(draw, x + d, cas_y, cas_top, via1=(cas_y + 0.4,))
-            draw.box("met2", x + d + 0.015, cas_y - 2.4, x + d + 0.275, cas_y + 0.4 + 0.235)
-        draw.box("met2", x + drains[0] + 0.015, cas_y - 2.4, x + drains[-1] + 0.275, cas_y - 2.1)
-        draw.label("met2", f"C{i}", x + drains[0] + 0.145, cas_y - 2.3)
+        draw.box("poly", x + END, cas_y - 0.44, x + END + CAS_L, cas_top + 0.13)
+        contact_column(draw, x, cas_y, cas_top, via1=(cas_top - 0.55,))
+        contact_column(draw, x + cas_len - END, cas_y, cas_top, via1=(cas_y + 0.4,))
+        gx = x + END + (CAS_L - 0.17) / 2
+        draw.box("licon", gx, cas_y - 0.36, gx + 0.17, cas_y - 0.19)
+        draw.box("li1", gx, cas_y - 0.46, gx + 0.17, cas_y - 0.09)
+        draw.box("mcon", gx, cas_y - 0.36, gx + 0.17, cas_y - 0.19)
+        d = x + cas_len - 0.275
+        draw.box("met2", d, cas_y - 2.4, d + 0.26, cas_y + 0.4 + 0.235)
+        draw.label("met2", f"C{i}", d + 0.13, cas_y - 2.3)
     x0, x1 = cascode_x[0] - 1.0, cascode_x[-1] + cas_len + 1.0
     draw.box("nsdm", x0, cas_y - 0.125, x1, cas_top + 0.125)
     draw.box("npc", x0, cas_y - 0.46, x1, cas_y - 0.09)
@@ -294,9 +284,8 @@ def build():
     draw.box("psdm", x0 - 0.125, ty - 0.125, x1 + 0.125, ty + 0.535)
     draw.cuts("licon", 0.17, x0, x1, ty + 0.12, ty + 0.29, 0.83)
     draw.box("li1", x0, ty + 0.04, x1, ty + 0.37)
-    # each tie sits midway between one cascode's last drain and the next one's first
     for x in cascode_x:
-        p = snap(x + (drains[-1] + 0.275 + CAS_PITCH + drains[0] + 0.015) / 2 - 0.665)
+        p = x + cas_len + 0.55
         draw.box("mcon", p + 0.06, ty + 0.12, p + 0.23, ty + 0.29)
         draw.box("met1", p, ty + 0.07, p + 1.0, ty + 0.34)
         draw.box("via", p + 0.40, ty + 0.13, p + 0.55, ty + 0.28)

@@ -187,27 +187,27 @@ XQ0_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.1
 XQ0_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ0_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ0_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQC0 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XQC0 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ1_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ1_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ1_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ1_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQC1 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XQC1 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ2_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ2_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ2_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ2_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQC2 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XQC2 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ3_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ3_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ3_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ3_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQC3 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XQC3 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ4_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ4_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ4_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XQ4_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQC4 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XQC4 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1.8 pf keeps kicks on d linear, the clamp holds d near 0.75 v at start-up
 XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XDCL VSS rb60 D D sky130_fd_pr__pfet_01v8_lvt w=4 l=1
@@ -264,7 +264,7 @@ XF VDD G2 VB_SRC VSS sky130_fd_pr__nfet_01v8_lvt w=192 l=1 ad=27.84 as=27.84 pd=
 XP VSS G2P VB_SRC VB_SRC sky130_fd_pr__pfet_01v8_lvt w=720 l=0.5 ad=104.4 as=104.4 pd=720.6 ps=720.6
 
 * vb_cas reference
-* 80 ru at 2 iu is 0.376 vref on the r_bias resistor
+* 108 ru at 2 iu is 0.508 vref on the r_bias resistor
 XRX0 VC0 vx1 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRX1 vx1 vx2 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRX2 vx2 vx3 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
@@ -344,7 +344,35 @@ XRX75 vx75 vx76 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRX76 vx76 vx77 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRX77 vx77 vx78 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRX78 vx78 vx79 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-XRX79 vx79 VD0 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX79 vx79 vx80 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX80 vx80 vx81 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX81 vx81 vx82 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX82 vx82 vx83 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX83 vx83 vx84 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX84 vx84 vx85 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX85 vx85 vx86 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX86 vx86 vx87 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX87 vx87 vx88 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX88 vx88 vx89 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX89 vx89 vx90 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX90 vx90 vx91 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX91 vx91 vx92 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX92 vx92 vx93 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX93 vx93 vx94 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX94 vx94 vx95 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX95 vx95 vx96 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX96 vx96 vx97 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX97 vx97 vx98 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX98 vx98 vx99 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX99 vx99 vx100 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX100 vx100 vx101 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX101 vx101 vx102 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX102 vx102 vx103 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX103 vx103 vx104 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX104 vx104 vx105 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX105 vx105 vx106 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX106 vx106 vx107 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRX107 vx107 VD0 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 * cell units at the cells' density, so vc0 tracks vb_src
 XKD0 VD0 VD0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
 XKD1 VD0 VD0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
@@ -356,7 +384,7 @@ XKD6 VD0 VD0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
 XKD7 VD0 VD0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
 
 * vb_cas buffer
-* lvt pair for tail headroom at 0.89 v, pmos load w/l 4
+* lvt pair for tail headroom at 0.94 v, pmos load w/l 4
 XNCT0 TC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
 XNCT1 TC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
 XC1A OCA VC0 TC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2

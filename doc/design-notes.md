@@ -248,7 +248,8 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     the other. Attempt 1, a longer and wider nfet_01v8 cascode with VB_CAS
     lowered: W 16 L 1 in two fingers sharing the drain, VB_CAS 53 mV lower
     (80 Ru in its chain in place of 108), 179 to 182 Mohm at ss_hot, 230 at
-    tt, 405 at ss_cold, 276 at ff_cold (cells, two draws a corner), kept;
+    tt, 405 at ss_cold, 276 at ff_cold (cells, two draws a corner), taken
+    back for the carry glitch (note 50);
     wider still gave 199 Mohm at 32 fF a cell (W 24) and 206 Mohm at 73 fF
     (W 32 L 2), too much capacitance on SUM. Attempt 2, an nfet_01v8_lvt
     cascode: 157 Mohm at best (lower gain at the same Vds). Attempt 3, the
@@ -295,7 +296,17 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     follower's sink branch at a lower gm/I, its reference NU carried by four
     long W 8 L 8 diodes at 4 Iu and its sinks XNS at W 8 L 8, with the V-to-I's
     second stage doubled: 1152 nV/rtHz and 690 uV rms at tt, code 1023 (noise,
-    sign-off run of the README), kept. No third attempt is recorded yet. What
+    sign-off run of 0f8d3d4), kept. No third attempt is recorded yet. What
     is left enters through the VB_SRC trim loop's reference (the V-to-I mirror
     copies and the replica); a slow trim loop with a counted fast start-up in
     the logic is the remaining step, not built.
+50. **The wider cascode broke the carry glitch.** With attempt 1 of note 44
+    (W 16 L 1 folded cascode, VB_CAS 53 mV lower) the major carry's mean
+    error rose to 0.268 LSB at tt, 0.248 at ss_cold and 0.235 at ff_cold
+    (glitch, sign-off run of 0f8d3d4), against the project row's 0.25 LSB,
+    which it had met: each cell's drain node is larger, so the turn-on charge
+    is larger. The carry glitch is a spur in the next channel and outweighs
+    the INL bow target. Fix: the cascode is back to W 8 L 0.5 and VB_CAS to
+    108 Ru; Ro at ss_hot is back to about 135 Mohm and the Ro target stays
+    open. Moving DUMP from VDD to a level near SUM, which would remove most of
+    the turn-on charge, is the lever that could let the wider cascode back.

@@ -2,12 +2,20 @@
 
 This budget states what sets each figure of GOURI, what it was given, and what
 the circuit does. Unless a line names another source, measured figures come
-from the sign-off run named in the README's results (`.ci/run` on a clean
-clone, `signoff run signoff/gouri.toml`), read from that run's
-`build/signoff/gouri/spec/BENCH/CORNER/run.log`. The current-cell array is the
-drawn one, extracted with capacitance only; every other block is a schematic
-with junction areas and the estimated wire loads of the wire-load section. The
-limits are the specification's; budgets and targets are the architecture's.
+from the sign-off run of commit 0f8d3d4 (`.ci/run` on a clean clone with an
+empty HOME, `signoff run signoff/gouri.toml`), read from that run's
+`build/signoff/gouri/spec/BENCH/CORNER/run.log`. That run was stopped after
+72 minutes, before its ss_hot carries and ss_hot glitch had finished (the
+operating points were too slow; design notes, 47), so those two have no figure
+here. Commit 0f8d3d4 had the wider cascode of design note 44, attempt 1, with
+VB_CAS 53 mV lower; the carry glitch it gave (design notes, 50) took the
+cascode back to W 8 um, L 0.5 um and VB_CAS back to 108 Ru, so the cells'
+headroom, Ro, carries, settling and glitch of the present design differ from
+the tables below, which are marked where it matters. The current-cell array
+is the drawn one, extracted with capacitance only; every other block is a
+schematic with junction areas and the estimated wire loads of the wire-load
+section. The limits are the specification's; budgets and targets are the
+architecture's.
 
 ## Matching and yield
 
@@ -30,11 +38,16 @@ eps is taken from the cells bench, 64 unit currents of the extracted array into
 0.400 V with the array biased by gouri_bias, four draws a corner (row
 unit_sigma, at most 0.4 %):
 
-EPS_TABLE
+| corner | sigma of the 64 currents, draws 1 to 4 (%) | mean (uA) |
+|---|---|---|
+| tt | 0.242 0.226 0.226 0.287 | 1.960 |
+| ss_cold | 0.297 0.277 0.277 0.351 | 1.774 |
+| ss_hot | 0.229 0.213 0.213 0.271 | 1.686 |
+| ff_cold | 0.269 0.250 0.251 0.318 | 2.331 |
 
 The source gate is 224 um^2 a cell (four units W 2.8 um, L 20 um), sized at the
-coldest overdrive. The 0.30 % target is missed in EPS_MISSES (pending,
-eps-target).
+coldest overdrive. The 0.30 % target is missed in one draw at ss_cold (0.351 %) and one at
+ff_cold (0.318 %) (pending, eps-target).
 
 ## Headroom at a 0.400 V summing node
 
@@ -43,14 +56,17 @@ least Vov + 40 mV, cascode Vds at least Vdsat + 40 mV, switch drop at most
 10 mV. The cells bench gives Ro of one cell with its drain at 0.400 and
 0.419 V (the least of its draws).
 
-HEADROOM_TABLE
+| corner | source Vds (V) | cascode Vds (V) | switch drop (mV) | Ro at 0.400 V (Mohm) | Ro at 0.419 V (Mohm) |
+|---|---|---|---|---|---|
+| tt | 0.245 | 0.166 | 3.01 | 221 | 261 |
+| ss_cold | 0.221 | 0.191 | 3.11 | 379 | 415 |
+| ss_hot | 0.259 | 0.152 | 4.12 | 178 | 226 |
+| ff_cold | 0.230 | 0.183 | 2.19 | 260 | 289 |
 
-The cascode is W 16 um, L 1 um in two fingers sharing the drain, with VB_CAS
-from a cell-density diode plus 2 Iu through 80 Ru. A lower VB_CAS raises the
-cascode's gain and lowers the source's output resistance faster, and the
-product is flat within 2 % between 40 and 55 mV below the first design's level
-(design notes, 44). Scratch decks of one cell put the source's Vds - Vdsat at
-79 mV or more at every corner.
+These figures are for the W 16 um, L 1 um folded cascode of the run. With the
+present W 8 um, L 0.5 um cascode and VB_CAS 53 mV higher, Ro at ss_hot is
+132 to 135 Mohm with the drain at 0.400 V and 178 to 181 Mohm at 0.419 V
+(cells, ss_hot, two draws, on the final tree).
 
 ## Input common mode
 
@@ -82,11 +98,19 @@ with uniform string steps and end-point LSB:
 
     inl(16 j + b) = sum(e_1 .. e_j) - (15 j + b) E / 960,   E = sum(e_1 .. e_63).
 
-CARRY_TABLE
+| corner | least carry (LSB) | greatest | e(1) | e(63) | CMRR (dB) | cmrr term, j = 63 | ro term, j = 63 | ratio and remainder, j = 63 | sum of the 63 errors | INL bow (LSB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.968 | 1.001 | +0.0007 | -0.0315 | 84.6 | -0.0008 | -0.0341 | +0.0034 | -0.969 | 0.265 |
+| ss_cold | 0.980 | 1.000 | +0.0000 | -0.0201 | 94.5 | -0.0003 | -0.0220 | +0.0022 | -0.631 | 0.165 |
+| ss_hot | not measured |
+| ff_cold | 0.978 | 1.000 | +0.0001 | -0.0225 | 88.0 | -0.0006 | -0.0245 | +0.0026 | -0.704 | 0.186 |
 
 Targets at every corner: each carry within 0.95 to 1.05 LSB, INL bow at most
 0.3 LSB, CMRR at least 60 dB, Ro toward 250 Mohm (the row stays 0.5 to
-1.5 LSB). CARRY_TEXT
+1.5 LSB). The CMRR term is under 0.001 LSB at every corner measured, and the
+INL bow meets its target at tt, ss_cold and ff_cold with the run's wider
+cascode. With the present cascode Ro is lower and the bow larger: 0.35 LSB at
+tt with this amplifier in the `make sim` run of design note 48. The target is open at tt and ss_hot (pending, carry-target).
 
 ## Carry glitch
 
@@ -94,7 +118,12 @@ Glitch bench, the major carry through the logic both ways: the output's error
 against the new static level, averaged over the 500 ns after the clock edge
 (project row carry_glitch, 0.25 LSB; target 0.2 LSB):
 
-GLITCH_TABLE
+| corner | 511 to 512 (LSB) | 512 to 511 (LSB) |
+|---|---|---|
+| tt | 0.070 | 0.268 |
+| ss_cold | 0.043 | 0.248 |
+| ss_hot | | |
+| ff_cold | 0.096 | 0.235 |
 
 The rising carry keeps the new cell's turn-on charge: its drain node falls
 from about VDD - Vgs, since DUMP is VDD, to SUM.
@@ -114,9 +143,10 @@ rising edge (budget 50 uV at 400 ns):
 
 The rising step is the longer. The 63 cells pull SUM down and into triode, the
 amplifier slews (10.5 V/us rising at ss_hot in the amplifier's scratch deck),
-and VB_SRC's kick recovers through the class-AB follower. The rise at ss_hot, 378 ns, is the thinnest margin of the settling row. It
-grew from 334 ns with the wider cascode (about 6 fF more a cell on SUM at
-code 1023).
+and VB_SRC's kick recovers through the class-AB follower. The rise at ss_hot, 378 ns, was the thinnest margin of the settling row. It
+grew from 334 ns with the run's wider cascode (about 6 fF more a cell on SUM
+at code 1023); with the present cascode and amplifier it is 315.5 ns (settle,
+ss_hot, in the amplifier's design work).
 
 ## Loops
 
@@ -140,7 +170,12 @@ ss_hot, down from 118 mV with VB_CAS 53 mV lower; it carries no signal.
 Power_up bench, supply ramped from 0 V in 1 us, code 512 (row 50 us, target
 40 us):
 
-POWERUP_TABLE
+| corner | time (us) | end level against 0.400 V + 512 VREF / 425 (LSB) |
+|---|---|---|
+| tt | 30.4 | -0.06 |
+| ss_cold | 33.9 | -0.01 |
+| ss_hot | 45.3 | -0.41 |
+| ff_cold | 20.7 | +0.10 |
 
 ## Offset and full scale
 
@@ -152,7 +187,12 @@ and gain terms under 0.2 mV, off-cell leakage under 0.5 mV. Full-scale span,
 the project's row full_scale_span, within 20 LSB of 1023 VREF / 425 (target
 15 LSB):
 
-OFFSET_TABLE
+| corner | zero-code mean (mV) | sigma (mV) | worst of mean +- 3 sigma (mV) | span least (LSB) | greatest | sigma | draws |
+|---|---|---|---|---|---|---|---|
+| tt | -0.73 | 1.82 | 6.19 | -10.4 | +8.9 | 5.0 | 30 |
+| ss_cold | -0.77 | 1.81 | 6.21 | -10.7 | +12.5 | 5.9 | 30 |
+| ss_hot | -0.70 | 1.84 | 6.21 | -11.5 | +8.5 | 4.9 | 30 |
+| ff_cold | -0.74 | 1.79 | 6.10 | -10.1 | +11.9 | 5.5 | 30 |
 
 The span moves with I_ref, set by the V-to-I pair's offset and the PMOS I_ref
 and copy groups' mismatch. R_bias (85 Ru) against R_FB (16 Ru) adds about
@@ -161,7 +201,7 @@ and copy groups' mismatch. R_bias (85 Ru) against R_FB (16 Ru) adds about
 ## Power
 
 Power bench, code 512 through the logic, averaged over a transient (row
-2.0 mW at tt): POWER_FIGURE.
+2.0 mW at tt): 1.391 mW.
 
 ## Noise
 
@@ -170,7 +210,12 @@ small-signal noise: ngspice has no periodic noise analysis), density at
 100 kHz and the integral over 1 kHz to 1 MHz. Project rows: at most
 150 nV/rtHz and LSB/sqrt(12) = 282 uV rms.
 
-NOISE_TABLE
+| corner | density, code 512 (nV/rtHz) | code 1023 | integral, code 512 (uV rms) | code 1023 |
+|---|---|---|---|---|
+| tt | 569 | 1152 | 340 | 685 |
+| ss_cold | 506 | 1025 | 311 | 627 |
+| ss_hot | 667 | 1351 | 354 | 713 |
+| ff_cold | 472 | 956 | 325 | 658 |
 
 Not met. Noise on VB_SRC reaches VOUT with the gain 63 gm_cell R_FB, about 10
 at code 1023. Quieting the class-AB follower's bias branches took tt from 1642
