@@ -59,7 +59,7 @@ the other blocks are schematics.
 |---|---|---|---|
 | carry_step, each of the 63 carries, codes held static | 0.5 to 1.5 LSB | 0.968 (tt); ss_cold 0.980, ff_cold 0.978; ss_hot not finished | |
 | ramp_linearity, 128-code ramp at tt | at most 0.25 LSB | 0.008 | |
-| settling, full-scale step to 0.5 LSB | at most 400 ns | 377.9 (ss_hot, rising) | FINAL_SETTLE |
+| settling, full-scale step to 0.5 LSB | at most 400 ns | 377.9 (ss_hot, rising) | 315.1 (ss_hot) |
 | amp_phase_margin | at least 55 deg | 62.9 (ff_cold, code 1023) | |
 | bias_phase_margin | at least 55 deg | 64.0 (ff_cold, V-to-I) | |
 | power_up, code 512 | at most 50 us | 45.3 (ss_hot) | |
@@ -71,10 +71,10 @@ the other blocks are schematics.
 | model_agreement | at most 0.1 LSB | not built | |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | |
 | flow_violations, flow_slack | 0 violations, slack at least 0 ns | not built | |
-| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.268 (tt, 512 to 511): missed | FINAL_GLITCH |
+| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.268 (tt, 512 to 511): missed | 0.201 (tt, 512 to 511); ss_cold 0.195, ss_hot 0.180, ff_cold 0.186 |
 | full_scale_span (project), 30 draws | within 20 LSB | -11.5 to 12.5 | |
-| noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 1351 (ss_hot, code 1023): not met | FINAL_ND |
-| noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 713 (ss_hot, code 1023): not met | FINAL_NT |
+| noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 1351 (ss_hot, code 1023): not met | 1160 at tt, code 1023 |
+| noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 713 (ss_hot, code 1023): not met | 688 at tt, code 1023 |
 
 `signoff run signoff/iarray.toml` on the final tree (DRC, LVS, extraction,
 unit_sigma on the array alone, and the layout fault caught by LVS) ends

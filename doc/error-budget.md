@@ -118,15 +118,18 @@ Glitch bench, the major carry through the logic both ways: the output's error
 against the new static level, averaged over the 500 ns after the clock edge
 (project row carry_glitch, 0.25 LSB; target 0.2 LSB):
 
-| corner | 511 to 512 (LSB) | 512 to 511 (LSB) |
-|---|---|---|
-| tt | 0.070 | 0.268 |
-| ss_cold | 0.043 | 0.248 |
-| ss_hot | | |
-| ff_cold | 0.096 | 0.235 |
+| corner | 511 to 512, run of 0f8d3d4 (LSB) | 512 to 511, run of 0f8d3d4 | 511 to 512, final tree | 512 to 511, final tree |
+|---|---|---|---|---|
+| tt | 0.070 | 0.268 | 0.024 | 0.201 |
+| ss_cold | 0.043 | 0.248 | 0.121 | 0.195 |
+| ss_hot | not finished | not finished | 0.134 | 0.180 |
+| ff_cold | 0.096 | 0.235 | 0.020 | 0.186 |
 
-The rising carry keeps the new cell's turn-on charge: its drain node falls
-from about VDD - Vgs, since DUMP is VDD, to SUM.
+The final tree's figures are from `signoff sim signoff/gouri.toml glitch
+--corner CORNER`, one corner at a time. The falling carry is the larger at
+every corner measured, and the wider cascode of the run raised it (design
+notes, 50); why the falling carry now leads, where the rising one did before
+the amplifier and the buffers changed, is not analysed. The 0.2 LSB target is missed by 0.001 LSB at tt.
 
 ## Settling and the bias kick
 
@@ -145,8 +148,8 @@ The rising step is the longer. The 63 cells pull SUM down and into triode, the
 amplifier slews (10.5 V/us rising at ss_hot in the amplifier's scratch deck),
 and VB_SRC's kick recovers through the class-AB follower. The rise at ss_hot, 378 ns, was the thinnest margin of the settling row. It
 grew from 334 ns with the run's wider cascode (about 6 fF more a cell on SUM
-at code 1023); with the present cascode and amplifier it is 315.5 ns (settle,
-ss_hot, in the amplifier's design work).
+at code 1023); with the final tree it is 315.1 ns, and VB_SRC is 2.7 uV off at 400 ns
+(settle, ss_hot, one corner).
 
 ## Loops
 
