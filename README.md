@@ -62,7 +62,7 @@ the other blocks are schematics.
 | settling, full-scale step to 0.5 LSB | at most 400 ns | 377.9 (ss_hot, rising) | 315.1 (ss_hot) |
 | amp_phase_margin | at least 55 deg | 62.9 (ff_cold, code 1023) | |
 | bias_phase_margin | at least 55 deg | 64.0 (ff_cold, V-to-I) | |
-| power_up, code 512 | at most 50 us | 45.3 (ss_hot) | |
+| power_up, code 512 | at most 50 us | 45.3 (ss_hot) | 43.5 (ss_hot) |
 | zero_offset, 3 sigma of 30 draws | within 10 mV | 6.21 (ss_cold and ss_hot) | |
 | power at tt, code 512 | at most 2.0 mW | 1.391 | |
 | unit_sigma, extracted array, 4 draws a corner | at most 0.4 % | 0.351 (ss_cold, draw 4) | 0.253 (ss_hot, 2 draws) |

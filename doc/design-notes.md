@@ -288,18 +288,23 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     row misses, so the noise rows stopped the table. Fix: the script lists
     missed rows under its table and fails only on a crash, a missing figure
     or nan.
-49. **Output noise, attempts 1 and 2.** The noise bench's density at 100 kHz,
-    code 1023, was 1642 nV/rtHz at tt (noise, tt), against 150. Attempt 1
-    (before this bench existed, the bias generator's scratch deck): 50 pF on
-    NU and on VB0 took VB_SRC's own noise from 150 to 111 nV/rtHz but slowed
-    start-up from 17 to 32-37 us; not kept. Attempt 2: the class-AB
-    follower's sink branch at a lower gm/I, its reference NU carried by four
-    long W 8 L 8 diodes at 4 Iu and its sinks XNS at W 8 L 8, with the V-to-I's
-    second stage doubled: 1152 nV/rtHz and 690 uV rms at tt, code 1023 (noise,
-    sign-off run of 0f8d3d4), kept. No third attempt is recorded yet. What
-    is left enters through the VB_SRC trim loop's reference (the V-to-I mirror
-    copies and the replica); a slow trim loop with a counted fast start-up in
-    the logic is the remaining step, not built.
+49. **Output noise, attempts 1 to 3.** The noise bench's density at 100 kHz,
+    code 1023, was 1642 nV/rtHz at tt (noise, tt), against 150. Attempt 1,
+    filters on the follower's bias outside the trim loop (scratch deck, ideal
+    16 Hz poles as an upper bound): 488 nV/rtHz at best, with start-up in
+    milliseconds, because the stack's own channel noise sits inside the loop
+    above its crossover; a filter on NU alone made it worse (1823), since
+    XPN's copy of PG had cancelled part of XPU's; four and ten times the
+    stack current gave 1054 and 1020. Attempt 2, kept: NU carried by four
+    W 8 L 8 diodes at 4 Iu mirrored 2:1 into W 8 L 8 sinks, and the V-to-I's
+    second stage doubled with its nulling resistor halved (at first left as
+    it was, which gave 52 degrees at ss_cold): 1160 nV/rtHz and 688 uV at tt,
+    960 to 1360 over the corners (noise, final tree). Attempt 3 (scratch, an
+    ideal transconductor): the follower's gate driven by the trim loop
+    itself through a 50 pF integrator gave 157 nV/rtHz at a 22 kHz crossover
+    but a limit cycle at start-up at ss_hot. The rows need the stack noise
+    filtered inside the loop below about 5 kHz and a start-up mode for it,
+    which is not built.
 50. **The wider cascode broke the carry glitch.** With attempt 1 of note 44
     (W 16 L 1 folded cascode, VB_CAS 53 mV lower) the major carry's mean
     error rose to 0.268 LSB at tt, 0.248 at ss_cold and 0.235 at ff_cold
