@@ -315,3 +315,76 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     108 Ru; Ro at ss_hot is back to about 135 Mohm and the Ro target stays
     open. Moving DUMP from VDD to a level near SUM, which would remove most of
     the turn-on charge, is the lever that could let the wider cascode back.
+51. **Full scale fast and hot at low supply, attempt 1.** At ff, 1.71 V,
+    85 C, res and cap low (power_up, crossing ff_hot_low, scratch branch) the
+    operating point of gouri_bias showed the trim off (XMT at 85 nA, O1 at
+    0.33 V) and each of the seven coarse diode units at 0.595 uA against the
+    cells' 0.55 uA, so the coarse level stood only 8 % above the cells and the
+    follower's 8 mV drop used it up. XPU stays saturated there (VDS 0.47 V,
+    VDSAT 0.18 V). The replica carried 10.85 uA of its 10.98 uA (the D clamp
+    takes 0.13 uA), so its drain at 0.47 V reflects its high output
+    resistance more than a large current error. Six coarse diode units
+    instead of seven moved the end level from 107.9 to 94.2 LSB low at that
+    crossing, still with no time, and power_up at tt from 29.0 to 24.3 us.
+    It was not kept, because its stability, noise and settling were not
+    rerun. With the replica within about 1 % and the output 21 % short, most
+    of the loss lies between the replica and the array cells (their drain or
+    cascode headroom at 1.71 V), which is not traced yet.
+52. **Carry glitch, attempt 1: the dump node near SUM.** With DUMP on VDD,
+    the common node of a turning-on switch falls from about VDD - Vgs to SUM
+    and injects about 6 fC into SUM. A block that held DUMP near VPF was
+    tried: a pfet_01v8_lvt in its own well shifting VPF up by 4 Iu, five
+    nfet_01v8 W 40 L 0.5 followers sourcing the off cells' current over a
+    4 Iu standing sink, 1 pF on the follower gate and 4 pF on DUMP, open
+    loop. On the block alone (VPF held at 0.400 V, load 0 to 130 uA) DUMP
+    sat at 0.420 to 0.519 V at tt, 0.427 to 0.585 V over ss and 0.332 to
+    0.482 V over ff. In the core the carry glitch rose to 0.209 LSB at tt
+    (glitch, tt) against 0.201 with DUMP on VDD, and settling rose to
+    367.6 ns at ss_hot (settle, ss_hot) from 315.1 ns, so the block was not
+    kept. The likely cause is DUMP's own impedance (about 1/gm of the
+    follower against 4 pF): the carry's current step moves DUMP and with it
+    the common nodes of the off cells. A lower impedance (more standing
+    current, or a regulated follower with its margin shown in the stability
+    bench) is the next attempt, not built.
+53. **Unit-current sigma, attempt 1: a wider source unit in the array
+    alone.** The W 2.8 L 20 unit gave 0.299 to 0.365 % at ss_cold and 0.233
+    to 0.282 % at ss_hot (cells, four draws a corner, tree 5a19107), against
+    the 0.30 % target. Widening the array's unit to W 4.0 at L 20 cut the
+    sigma to 0.169 to 0.193 % at ss_hot, but the cell current rose from
+    1.68 to 2.55 uA and Ro fell to 71 to 94 Mohm (cells, ss_hot, four
+    draws), because the bias generator's replica cells and coarse diodes
+    were still W 2.8 units. The unit size can only change together with the
+    replica (XQ and XK in gouri_bias).
+54. **Unit-current sigma, attempt 2: array and replica at W 4.0.** The
+    array's units and the bias generator's 20 replica and 7 coarse units were
+    all set to W 4.0 L 20. The mean current stayed within 0.1 % of the W 2.8
+    figures, and every draw met 0.30 % (cells, four draws a corner, scratch
+    tree):
+
+    | corner | sigma (%) | src_vds (V) | cas_vds (V) | Ro (Mohm) |
+    |---|---|---|---|---|
+    | tt | 0.210 to 0.244 | 0.261 to 0.272 | 0.128 to 0.139 | 207 to 259 |
+    | ss_cold | 0.255 to 0.296 | | | |
+    | ss_hot | 0.196 to 0.228 | 0.272 to 0.283 | 0.117 to 0.128 | 169 to 235 |
+    | ff_cold | 0.233 to 0.271 | | | |
+
+    At ss_hot the W 2.8 tree gave src_vds 0.272 to 0.281 V, cas_vds 0.119 to
+    0.128 V and Ro 132 to 181 Mohm, so the headroom is unchanged and Ro is
+    no lower. VB_SRC sits 38 mV lower at ss_hot (0.649 V against 0.686 V)
+    and carries 1.43 times the gate area. The margin at ss_cold is 1.3 %
+    of the target, within the scatter of four draws. On the same tree,
+    stability gave 63.0 deg of amplifier margin and 64.0 deg of bias loop
+    margin at ff_cold and 79.3 and 72.2 deg at ss_hot, and power_up at
+    ss_hot fell from 43.5 to 40.6 us. In a working copy of 5a19107 with this
+    change, `signoff run signoff/iarray.toml` ended SIGNOFF PASS with 0.296 %
+    as its worst of 16 draws (ss_cold, draw 4), and noise at tt rose from
+    1160 to 1240 nV/rtHz and from 688 to 744 uV at code 1023, because the
+    wider unit's higher gm carries VB_SRC's noise to VOUT with more gain.
+    Glitch and settle were not run on it, so it is not yet in the product.
+55. **Unit-current sigma, attempt 3: W 5.6.** The same change at W 5.6 L 20
+    (112 um^2 a unit) gave 0.237 to 0.309 % at ss_cold (cells, four draws),
+    no better than W 4.0 in its worst draw. At a fixed current the wider
+    unit runs at a higher gm/Id, which cancels most of the threshold term's
+    gain from the area, so widening at L 20 is close to its limit. A larger
+    step needs a longer channel than the model's L 20, for example two
+    units in series, which also quadruples the load on VB_SRC.
