@@ -41,45 +41,43 @@ stability bench reads a copy of the core with loop probes cut in
 
 ## Results
 
-The last whole sign-off run made here is that of commit 0f8d3d4 on
-2026-12-22: `.ci/run` on a clean clone with an empty HOME. It was stopped
-after 72 minutes, before its ss_hot carries and ss_hot glitch had finished,
-because the operating points of that commit were too slow (design notes, 47);
-it has no verdict and no `table.md`. The figures below are read from its
-`build/signoff/gouri/spec/BENCH/CORNER/run.log` files. Since that commit the
-operating-point benches drive the core without the logic's buffers, and the
-wider cascode of that commit was taken back because it raised the carry
-glitch past its row (design notes, 50). The column "final tree" gives the
-figures made on the final commit, one bench at a time with `signoff sim`.
-The sign-off run of the final commit is the one that CI makes on landing.
-The current-cell array is the drawn one, extracted with capacitance only;
-the other blocks are schematics.
+The figures below are from the sign-off run of commit 8a896de on 2026-12-22:
+`.ci/run` on a clean clone with an empty HOME, 126 minutes, read from its
+`build/signoff/gouri/report.json` and the benches' run logs. That run ended
+SIGNOFF FAIL because two benches timed out (the ss_cold carries after 90
+minutes and the ss_hot glitch after 30), so those two corners have no figure
+in it. The limits are now 150 and 60 minutes (design notes, 56); nothing in
+the circuit has changed since. The current-cell array is the drawn one,
+extracted with capacitance only; the other blocks are schematics.
 
-| row | limit | run of 0f8d3d4, worst (where) | final tree |
+| row | limit | worst (where) | other corners |
 |---|---|---|---|
-| carry_step, each of the 63 carries, codes held static | 0.5 to 1.5 LSB | 0.968 (tt); ss_cold 0.980, ff_cold 0.978; ss_hot not finished | |
-| ramp_linearity, 128-code ramp at tt | at most 0.25 LSB | 0.008 | |
-| settling, full-scale step to 0.5 LSB | at most 400 ns | 377.9 (ss_hot, rising) | 315.1 (ss_hot) |
-| amp_phase_margin | at least 55 deg | 62.9 (ff_cold, code 1023) | |
-| bias_phase_margin | at least 55 deg | 64.0 (ff_cold, V-to-I) | |
-| power_up, code 512 | at most 50 us | 45.3 (ss_hot) | 43.5 (ss_hot) |
-| zero_offset, 3 sigma of 30 draws | within 10 mV | 6.21 (ss_cold and ss_hot) | |
+| carry_step, each of the 63 carries, codes held static | 0.5 to 1.5 LSB | 0.939 (ss_hot) | tt 0.958, ff_cold 0.970; ss_cold timed out |
+| ramp_linearity, 128-code ramp at tt | at most 0.25 LSB | 0.011 | |
+| settling, full-scale step to 0.5 LSB | at most 400 ns | 315.1 (ss_hot) | 143.1 at best |
+| amp_phase_margin | at least 55 deg | 63.0 (ff_cold) | up to 91.9 |
+| bias_phase_margin | at least 55 deg | 64.0 (ff_cold) | up to 89.9 |
+| power_up, code 512 | at most 50 us | 43.5 (ss_hot) | 19.8 at best (ff_cold) |
+| zero_offset, 3 sigma of 30 draws | within 10 mV | -6.33 (ss_hot) | -6.33 to 5.66 |
 | power at tt, code 512 | at most 2.0 mW | 1.391 | |
-| unit_sigma, extracted array, 4 draws a corner | at most 0.4 % | 0.351 (ss_cold, draw 4) | 0.253 (ss_hot, 2 draws) |
+| unit_sigma, extracted array, 4 draws a corner | at most 0.4 % | 0.365 (ss_cold, draw 4) | 0.233 at best |
 | dnl_inl_yield, model | at least 99 % | not built | |
 | sfdr, model (stretch) | at least 62 dB | not built | |
 | model_agreement | at most 0.1 LSB | not built | |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | |
 | flow_violations, flow_slack | 0 violations, slack at least 0 ns | not built | |
-| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.268 (tt, 512 to 511): missed | 0.201 (tt, 512 to 511); ss_cold 0.195, ss_hot 0.180, ff_cold 0.186 |
-| full_scale_span (project), 30 draws | within 20 LSB | -11.5 to 12.5 | |
-| noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 1351 (ss_hot, code 1023): not met | 1160 at tt, code 1023 |
-| noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 713 (ss_hot, code 1023): not met | 688 at tt, code 1023 |
+| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.201 (tt, 512 to 511) | ss_cold 0.195, ff_cold 0.186; ss_hot timed out |
+| full_scale_span (project), 30 draws | within 20 LSB | 13.3 (ss_cold) | -12.8 to 13.3 |
+| noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 1360 (ss_hot, code 1023): not met | 474 at best (code 512) |
+| noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 715 (ss_hot, code 1023): not met | 312 at best (code 512) |
 
-`signoff run signoff/iarray.toml` on the final tree (DRC, LVS, extraction,
-unit_sigma on the array alone, and the layout fault caught by LVS) ends
-SIGNOFF PASS. The error budget (`doc/error-budget.md`) gives each figure per
-corner, and the crossings.
+The carries bench also prints the INL bow that the 63 carries imply: 0.52 LSB
+at ss_hot, 0.35 at tt and 0.25 at ff_cold, against the project's 0.3 LSB
+target (same run). In the same run `signoff run signoff/iarray.toml` (DRC,
+LVS, extraction, unit_sigma on the array alone, and the layout fault caught by
+LVS) ended SIGNOFF PASS, and the Miller-capacitor fault was caught. The error
+budget (`doc/error-budget.md`) gives each figure per corner, and the
+crossings.
 
 ## Use
 

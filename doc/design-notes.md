@@ -388,3 +388,13 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     gain from the area, so widening at L 20 is close to its limit. A larger
     step needs a longer channel than the model's L 20, for example two
     units in series, which also quadruples the load on VB_SRC.
+56. **Two benches timed out in the sign-off run.** On a clean clone of
+    8a896de (`.ci/run`, 126 minutes) the ss_cold carries passed their
+    90-minute limit and the ss_hot glitch its default 30 minutes, so the
+    carry_step and carry_glitch rows had no value there and the run ended
+    SIGNOFF FAIL. The circuit was the one that had passed in 47 minutes on
+    landing. Run beside the other benches on this machine, each operating
+    point and transient took three to four times as long as alone (carries
+    at tt 75 minutes against about 18). The limits are now 150 minutes for
+    carries and 60 for glitch. The benches' own cost (128 operating points,
+    each from its own gmin stepping) is the real fix and is not made yet.
