@@ -37,7 +37,7 @@ clean clone of the commit named in the README's results.
    * - R4
      - current matching sized at the typical overdrive
      - high
-     - 224 um^2 of source gate a cell, sized at the cold overdrive
+     - 320 um^2 of source gate a cell, sized at the cold overdrive
      - cells on the extracted array, four draws a corner (unit_sigma)
    * - R5
      - the power-up row read as an accuracy test

@@ -13,10 +13,11 @@ import sys
 NCELL = 64
 NUNIT = 4
 
-# The source unit is 56 um^2 (224 um^2 a cell) for eps under 0.30 % at the cold
+# The source unit is 80 um^2 (320 um^2 a cell) for eps under 0.30 % at the cold
 # corners. L 20 is the model's longest, and a narrower unit would raise Vov past the
-# 0.40 V of headroom at ss_hot.
-SRC_W, SRC_L = 2.8, 20.0
+# 0.40 V of headroom at ss_hot. The replica and coarse units in gouri_bias must keep
+# the same size, or the cell current no longer follows I_ref.
+SRC_W, SRC_L = 4.0, 20.0
 
 # The cascode's W/L of 16 keeps it in weak inversion, so that it fits above the source
 # unit in the 0.40 V of headroom. L 0.5 keeps its capacitance on SUM small.

@@ -183,30 +183,30 @@ XCF VSS VBR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=20
 XRFC VC0 VBCR VSS sky130_fd_pr__res_high_po w=0.35 l=43.6
 XCFC VSS VBCR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=20
 * the array's source units and cascodes, inner nodes tied at qs
-XQ0_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ0_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ0_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ0_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XQ0_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ0_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ0_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ0_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQC0 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQ1_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ1_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ1_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ1_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XQ1_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ1_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ1_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ1_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQC1 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQ2_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ2_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ2_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ2_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XQ2_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ2_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ2_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ2_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQC2 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQ3_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ3_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ3_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ3_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XQ3_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ3_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ3_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ3_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQC3 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQ4_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ4_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ4_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
-XQ4_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XQ4_0 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ4_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ4_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ4_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQC4 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1.8 pf keeps kicks on d linear, the clamp holds d near 0.75 v at start-up
 XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -240,13 +240,13 @@ XRS NT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=497
 
 * coarse vb_src
 * cell units in diode at about 1.85 iu, set high so that the trim pulls down
-XK0 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
-XK1 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
-XK2 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
-XK3 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
-XK4 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
-XK5 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
-XK6 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
+XK0 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
+XK1 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
+XK2 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
+XK3 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
+XK4 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
+XK5 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
+XK6 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
 * follower replicas, 1/12 and 1/22.5
 XFR G2 G2 VB0 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
 XPRP0 G2P G2P VB0 VB0 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
@@ -373,7 +373,7 @@ XRX104 vx104 vx105 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRX105 vx105 vx106 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRX106 vx106 vx107 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRX107 vx107 VD0 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-* cell units at the cells' density, so vc0 tracks vb_src
+* units of the cells' length, so vc0 tracks vb_src over the corners
 XKD0 VD0 VD0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
 XKD1 VD0 VD0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
 XKD2 VD0 VD0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20

@@ -46,8 +46,9 @@ The figures below are from the sign-off run of commit 8a896de on 2026-12-22:
 `build/signoff/gouri/report.json` and the benches' run logs. That run ended
 SIGNOFF FAIL because two benches timed out (the ss_cold carries after 90
 minutes and the ss_hot glitch after 30), so those two corners have no figure
-in it. The limits are now 150 and 60 minutes (design notes, 56); nothing in
-the circuit has changed since. The current-cell array is the drawn one,
+in it. The limits are now 150 and 60 minutes (design notes, 56). Since that
+run the source unit has grown from W 2.8 to W 4.0 um (design notes, 57), so
+the table is the earlier circuit's. The current-cell array is the drawn one,
 extracted with capacitance only; the other blocks are schematics.
 
 | row | limit | worst (where) | other corners |

@@ -398,3 +398,45 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     at tt 75 minutes against about 18). The limits are now 150 minutes for
     carries and 60 for glitch. The benches' own cost (128 operating points,
     each from its own gmin stepping) is the real fix and is not made yet.
+57. **The W 4.0 source unit is kept.** On the tree of 92322ed with the
+    change of note 54 (array, replica and coarse units W 4.0 L 20), the
+    benches not yet run on it gave: glitch 0.205 LSB at tt and 0.199 at
+    ss_cold (glitch, against 0.201 and 0.195 with W 2.8), settling 360.9 ns
+    at ss_hot and 322.5 ns at ss_cold (settle, against 315.1 at ss_hot), and
+    at ss_hot carries from 0.953 to 1.002 LSB with an INL bow of 0.405 LSB
+    and CMRR 76.5 dB (carries, ss_hot, against 0.939 and 0.52). Each came
+    from `signoff sim signoff/gouri.toml BENCH --corner CORNER` in a working
+    copy. Settling loses about 45 ns at ss_hot, because the larger gate area
+    on VB_SRC takes a larger kick when SUM is pulled down, and keeps 39 ns of
+    its 400 ns row. The unit is kept because the unit-current sigma sets
+    the yield of the DNL and INL row, and the glitch and settling rows still
+    hold. The VD0 diodes that set VB_CAS stay W 2.8 units, so VB_CAS sits
+    about 12 mV higher than W 4.0 diodes would put it; note 58 shows that a
+    lower VB_CAS changes little.
+58. **Carries at ss_hot, attempts 1 to 3.** The target is every carry within
+    0.95 to 1.05 LSB and an INL bow of at most 0.3 LSB at every corner; the
+    bow comes from the cells' Ro (the error budget, the carry as a signed
+    sum). Attempt 1, the folded W 16 L 1 cascode of note 44 with VB_CAS
+    53 mV lower, gave a bow of 0.265 LSB at tt, 0.165 at ss_cold and 0.186
+    at ff_cold (carries, sign-off run of 0f8d3d4; ss_hot did not finish)
+    and was taken back for the carry glitch (note 50). Attempt 2, the W 4.0
+    source unit (notes 54 and 57), gave 0.953 to 1.002 LSB and a bow of
+    0.405 LSB at ss_hot, against 0.939 and 0.52 with W 2.8, and is kept.
+    Attempt 3, the W 4.0 unit with VB_CAS 23.5 mV lower (96 Ru in its
+    reference chain in place of 108), raised the cascode's Vds at ss_hot
+    from 0.132 to 0.151 V but gave Ro of 178 to 227 Mohm (cells, ss_hot,
+    four draws), against 169 to 235 Mohm at 108 Ru, and carries from 0.953
+    to 1.002 LSB with a bow of 0.401 LSB (carries, ss_hot). With 88 Ru
+    (39 mV lower) Ro was 171 to 212 Mohm. The source loses what the cascode
+    gains, as in note 44, so it was not kept. The bow at ss_hot stays open
+    with its best figure.
+59. **One dc sweep in place of the carries' operating points.** The 128
+    codes were tried as one dc sweep of a point index driving CODE, so that
+    each point would start from the last one's solution. It saved nothing:
+    in a scratch copy of the carries deck at tt, every point still fell
+    back to gmin stepping, even a point repeated at the same code (four
+    points in 48 s). A direct Newton solve of the whole core fails from any
+    start, while gouri_bias alone converges directly. With the 63 drivers'
+    latches replaced by ideal sources one fallback took 8 s against 36 s,
+    so the kit cells set most of each point's cost. The bench keeps its
+    operating points; the cause of the failed direct solve is not found.

@@ -36,18 +36,21 @@ arithmetic on the kit's model file, not a simulation.
 
 eps is taken from the cells bench, 64 unit currents of the extracted array into
 0.400 V with the array biased by gouri_bias, four draws a corner (row
-unit_sigma, at most 0.4 %):
+unit_sigma, at most 0.4 %). With the present W 4.0 um, L 20 um source unit
+(320 um^2 of gate a cell, the bias generator's replica and coarse units the
+same) the draws gave (design notes, 54, `signoff run signoff/iarray.toml` in a
+working copy of 5a19107 with this unit):
 
-| corner | sigma of the 64 currents, draws 1 to 4 (%) | mean (uA) |
-|---|---|---|
-| tt | 0.242 0.226 0.226 0.287 | 1.960 |
-| ss_cold | 0.297 0.277 0.277 0.351 | 1.774 |
-| ss_hot | 0.229 0.213 0.213 0.271 | 1.686 |
-| ff_cold | 0.269 0.250 0.251 0.318 | 2.331 |
+| corner | sigma of the 64 currents, least to greatest of 4 draws (%) |
+|---|---|
+| tt | 0.210 to 0.244 |
+| ss_cold | 0.255 to 0.296 |
+| ss_hot | 0.196 to 0.228 |
+| ff_cold | 0.233 to 0.271 |
 
-The source gate is 224 um^2 a cell (four units W 2.8 um, L 20 um), sized at the
-coldest overdrive. The 0.30 % target is missed in one draw at ss_cold (0.351 %) and one at
-ff_cold (0.318 %) (pending, eps-target).
+The source gate is sized at the coldest overdrive, and every draw meets the
+architecture's 0.30 % target, with 1.3 % of it to spare at ss_cold. The
+earlier W 2.8 um unit gave 0.233 to 0.365 % (cells, sign-off run of 8a896de).
 
 ## Headroom at a 0.400 V summing node
 
