@@ -50,6 +50,14 @@ XPL4 PG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPL5 PG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPL6 PG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPL7 PG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+* start-up tail boost
+* tv rests on ov while pg slews, so little of the tail reaches the miller capacitor.
+* 4 ua more flows until iu, sensed on nu and not on pg, passes about 1 ua.
+XSR START VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
+XSN START NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8
+XBT BOOST VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4
+* lvt for its gate drive over tv at ss_cold
+XBS BOOST START TV VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
 * 24 pf miller capacitor, nulling resistor near 1/gm of the second stage
 * res_high_po, because ngspice drops res_xhigh_po's temperature coefficient
 XRC PG PGC VSS sky130_fd_pr__res_high_po w=0.35 l=29.15

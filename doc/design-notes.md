@@ -440,3 +440,36 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     latches replaced by ideal sources one fallback took 8 s against 36 s,
     so the kit cells set most of each point's cost. The bench keeps its
     operating points; the cause of the failed direct solve is not found.
+60. **Power-up at ss_hot, the diagnosis.** At ss_hot the output took
+    43.5 us to settle within 1 LSB (power_up, ss_hot, tree of 92322ed), in
+    two long parts of about 20 us each. While PG slews to its working level,
+    the V-to-I pair's tail node rests on OV, because XV1B is in triode, so
+    the VREF side keeps about a third of the 1 uA tail and its mirror takes
+    the same again out of OV. Only about 0.3 uA charges the 24 pF Miller
+    capacitor, and PG falls at 0.012 V/us (a scratch copy of the power_up
+    deck with PG, OV, TV, O1, G2, VB_SRC and D saved). After that, VB_SRC
+    overshoots its end level by 4.6 mV while the trim is still off, D leaves
+    its start-up clamp and crosses rb82 near 29 us, and O1 then settles with
+    the VB_SRC loop's time constant of about 5 us. The VB_CAS buffer and the
+    output amplifier are not on the critical path.
+61. **Power-up, attempt 2: a start-up boost on the V-to-I tail.** A
+    PMOS on VBP adds about 4 uA to the V-to-I tail through a switch, held on
+    until one mirror unit on PG carries more than about 1 uA taken from
+    IBIAS (about 60 % of Iu at ss_hot). On the tree of 92322ed power_up fell
+    from 43.5 to 32.7 us at ss_hot and from 19.8 to 17.8 us at ff_cold, and
+    noise at tt was unchanged (1161.7 nV/rtHz, 686.3 uV at code 1023), but
+    the V-to-I loop's margin at ff_cold fell from 64.0 to 62.5 deg
+    (stability, ff_cold), because the sense unit adds 5 % to PG's gate
+    load. It was not kept.
+62. **Power-up, attempt 3: the boost sensed on NU, kept.** The detector
+    moved to NU: an nfet_01v8 W 8 L 8 like one of the sink diodes, so it
+    carries Iu, against about 1 uA from VBP, and the switch is an
+    nfet_01v8_lvt from the boost source into TV. No node of the V-to-I loop
+    carries new load. With the W 4.0 source unit (note 57) power_up took
+    31.6 us at ss_hot and 16.9 us at ff_cold (power_up), the margins were
+    unchanged at 63.0 deg (amplifier) and 64.0 deg (V-to-I) at ff_cold and
+    79.3 and 72.2 deg at ss_hot (stability), and noise at tt, code 1023,
+    stayed at 1240 nV/rtHz and 743 uV (noise), each from `signoff sim` on
+    the tree of this note. The boost stays on only while Iu is under about
+    1 uA, so a circuit whose cells ran under 60 % of their current would
+    keep a 5 uA tail in the V-to-I amplifier.
