@@ -11,10 +11,12 @@ N_CELLS = 63
 C_LEAD_W = 38.7
 C_LEAD_L = 38.7
 
-# tap filter capacitor: c_vp (32 ru plus the tree) matches r_fb c_lead, so a
-# carry's tap step and cell step reach vout with one time constant
-C_VP_W = 23.3
-C_VP_L = 23.3
+# tap filter matched to r_fb c_lead, so a carry's tap step and cell step reach vout
+# with one time constant. The tap's own resistance runs from 16 ru (tap 0) to 1 ru
+# (tap 15); four 16 ru blocks with a small c_vp make that spread a small part of it.
+TAP_FILTER_BLOCKS = 4
+C_VP_W = 17.8
+C_VP_L = 17.8
 
 # estimated wire loads until the core is drawn: net, capacitance to vss (fF),
 # and the route assumed at about 0.15 fF/um on met1 and met2 with neighbours
@@ -59,8 +61,9 @@ def main():
     w(f"XMUX C63 {taps} SD0 SD1 SD2 SD3 SB0 SB1 SB2 SB3 VP VSS gouri_tmux")
     w("")
     w("* tap filter")
-    w("XRVP1 VP VPM VSS gouri_rfb")
-    w("XRVP2 VPM VPF VSS gouri_rfb")
+    nodes = ["VP"] + [f"VPM{k}" for k in range(1, TAP_FILTER_BLOCKS)] + ["VPF"]
+    for k in range(TAP_FILTER_BLOCKS):
+        w(f"XRVP{k + 1} {nodes[k]} {nodes[k + 1]} VSS gouri_rfb")
     w(f"XCVP VPF VSS sky130_fd_pr__cap_mim_m3_1 w={C_VP_W} l={C_VP_L}")
     w("")
     w("* output amplifier and feedback")

@@ -18,7 +18,7 @@ transistor-level sky130_fd_sc_hd switch drivers.
     D[9:0],CLK,RST_N -> [gouri_logic.sv: decoders, then the register] (d_cosim, Verilator)
         T[62:0] -> [gouri_drv x63: sky130_fd_sc_hd cells] -> [gouri_sw x63] --+--> SUM
         S[3:0]  -> [sky130_fd_sc_hd inverters] -> [gouri_tmux 16:1 tree]        |
-    VREF -+-> [gouri_rstring 16 Ru] taps -> gouri_tmux -> VP -> [32 Ru, C_VP] -> VPF
+    VREF -+-> [gouri_rstring 16 Ru] taps -> gouri_tmux -> VP -> [64 Ru, C_VP] -> VPF
           |                                      VPF -> (+)[gouri_amp]----------+--> VOUT
           |        bottom <- cell 63                         SUM -> (-)        |
           +-> [gouri_bias: V-to-I on R_bias, mirror, replica] -> VB_SRC, VB_CAS  R_FB (16 Ru)
@@ -27,7 +27,7 @@ transistor-level sky130_fd_sc_hd switch drivers.
 One block a file in `spice/`: gouri_iarray, gouri_sw, gouri_drv, gouri_rstring,
 gouri_rfb, gouri_tmux, gouri_amp, gouri_bias, and the top gouri_core (generated
 by `spice/gen_core.py`, like gouri_iarray by `spice/gen_iarray.py`). The tap
-filter (two gouri_rfb blocks and a MIM capacitor) gives a carry's tap step the
+filter (four gouri_rfb blocks and a MIM capacitor) gives a carry's tap step the
 lead capacitor's time constant. gouri_iarray is drawn by `layout/gouri_iarray.py`
 (`make layout`, a klayout.db script with one placement table) and every bench
 simulates its capacitance-only extraction; the other blocks are schematics with

@@ -473,3 +473,32 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     the tree of this note. The boost stays on only while Iu is under about
     1 uA, so a circuit whose cells ran under 60 % of their current would
     keep a 5 uA tail in the V-to-I amplifier.
+63. **The carry glitch is the tap filter's own spread.** In a copy of the
+    glitch deck at tt (tree of 92322ed) with the tap, the filter and the
+    switching cell's currents probed, neither carry showed a fast spike. The
+    falling carry's error peaked at 1.75 LSB 10 ns after the edge and
+    decayed over about 150 ns, and its first 5 ns held 3 % of the area. VPF
+    lagged its 15 LSB step by 604 LSB ns after a rising carry and by 427
+    after a falling one, because tap 0 is the string cell's drain and sees
+    16 Ru to VREF while tap 15 sees 1 Ru, and the filter's 19.6 fC passes
+    through that resistance. The cell path lagged 596 and 529 LSB ns,
+    because a turning-on cell delivers 14.6 fC late into SUM and a
+    turning-off one 6.4 fC. The two spreads cancel in part and leave
+    110 LSB ns, which no C_VP can split below about 0.11 LSB a carry. C_VP
+    had been set where the rising carry nets out (0.024 LSB), so the falling
+    carry carried the rest (0.201 LSB). This also explains note 52: less
+    turn-on charge removes part of what offset the tap's spread.
+64. **Carry glitch, attempt 2: a longer tap filter, kept.** The tap filter
+    is four R_FB blocks (64 Ru) with C_VP 17.8 um square in place of two
+    blocks with C_VP 23.3 um, which keeps its mean time constant and makes
+    the string's resistance a smaller share of it. On the tree of 92322ed
+    the rising and falling carries gave 0.075 and 0.060 LSB at tt, 0.185 and
+    0.021 at ss_cold, 0.032 and 0.066 at ff_cold and 0.169 and 0.029 at
+    ss_hot (glitch), and settling at ss_hot 311.7 ns (settle). With the
+    W 4.0 unit and the start-up boost (the tree of this note) the glitch was
+    0.064 and 0.068 LSB at tt and 0.180 and 0.025 at ss_cold, settling at
+    ss_hot 353.5 ns, and noise at tt, code 1023, 1240 nV/rtHz and 743 uV
+    (`signoff sim`, each bench at its corner). At the slow corners the
+    rising carry now leads, because the mux's nfet resistance does not
+    track R_FB C_LEAD; a slightly smaller C_VP would centre the corners and
+    was not simulated.
