@@ -107,7 +107,7 @@ clean clone of the commit named in the README's results.
    * - R15
      - three limits within 10 % at ss_hot, crossings not run
      - medium
-     - crossings run once (error budget, crossings); fast and hot at low supply fails and stands in the pending list; carry glitch in the error budget; power_up 45.3 us at ss_hot against the 40 us target, pending
+     - crossings run once (error budget, crossings); fast and hot at low supply fails and stands in the pending list; the carry glitch lies in the tap filter's spread and a longer filter met its target (design notes, 63 and 64); a start-up boost of the V-to-I tail took power_up at ss_hot from 43.5 to 31.6 us (design notes, 60 to 62)
      - crossing table in the error budget; power_up, glitch, offset
    * - R16
      - a resistor between the VB_SRC buffer and the array undoes R1
@@ -132,7 +132,7 @@ clean clone of the commit named in the README's results.
    * - R20
      - Ro of 250 Mohm has little headroom at ss_hot
      - medium
-     - three attempts in the design notes; the best, a folded W 16 L 1 cascode with a lower VB_CAS (178 Mohm at ss_hot), raised the carry glitch past its row and was taken back; 132 Mohm at ss_hot; target open (pending ro-target)
+     - three attempts in the design notes; the folded W 16 L 1 cascode with a lower VB_CAS raised the carry glitch past its row and was taken back; the W 4.0 source unit gives 169 to 235 Mohm at ss_hot, and a lower VB_CAS on it no more; target open (pending ro-target)
      - cells (ro_mohm, cas_vds_v), carries
    * - R21
      - the schematics carry no wire loads

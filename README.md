@@ -41,44 +41,41 @@ stability bench reads a copy of the core with loop probes cut in
 
 ## Results
 
-The figures below are from the sign-off run of commit 8a896de on 2026-12-22:
-`.ci/run` on a clean clone with an empty HOME, 126 minutes, read from its
-`build/signoff/gouri/report.json` and the benches' run logs. That run ended
-SIGNOFF FAIL because two benches timed out (the ss_cold carries after 90
-minutes and the ss_hot glitch after 30), so those two corners have no figure
-in it. The limits are now 150 and 60 minutes (design notes, 56). Since that
-run the source unit has grown from W 2.8 to W 4.0 um (design notes, 57), so
-the table is the earlier circuit's. The current-cell array is the drawn one,
-extracted with capacitance only; the other blocks are schematics.
+The figures below are from the sign-off run of commit c6769d0 on 2026-12-22:
+`.ci/run` on a clean clone with an empty HOME, read from its
+`build/signoff/gouri/report.json` and the benches' run logs. The current-cell
+array is the drawn one, extracted with capacitance only; the other blocks are
+schematics.
 
 | row | limit | worst (where) | other corners |
 |---|---|---|---|
-| carry_step, each of the 63 carries, codes held static | 0.5 to 1.5 LSB | 0.939 (ss_hot) | tt 0.958, ff_cold 0.970; ss_cold timed out |
-| ramp_linearity, 128-code ramp at tt | at most 0.25 LSB | 0.011 | |
-| settling, full-scale step to 0.5 LSB | at most 400 ns | 315.1 (ss_hot) | 143.1 at best |
-| amp_phase_margin | at least 55 deg | 63.0 (ff_cold) | up to 91.9 |
+| carry_step, each of the 63 carries, codes held static | 0.5 to 1.5 LSB | 0.953 (ss_hot) | tt 0.966, ss_cold 0.976, ff_cold 0.973 |
+| ramp_linearity, 128-code ramp at tt | at most 0.25 LSB | 0.009 | |
+| settling, full-scale step to 0.5 LSB | at most 400 ns | 353.5 (ss_hot) | 168.6 at best |
+| amp_phase_margin | at least 55 deg | 63.0 (ff_cold) | up to 91.8 |
 | bias_phase_margin | at least 55 deg | 64.0 (ff_cold) | up to 89.9 |
-| power_up, code 512 | at most 50 us | 43.5 (ss_hot) | 19.8 at best (ff_cold) |
-| zero_offset, 3 sigma of 30 draws | within 10 mV | -6.33 (ss_hot) | -6.33 to 5.66 |
-| power at tt, code 512 | at most 2.0 mW | 1.391 | |
-| unit_sigma, extracted array, 4 draws a corner | at most 0.4 % | 0.365 (ss_cold, draw 4) | 0.233 at best |
+| power_up, code 512 | at most 50 us | 31.6 (ss_hot) | 16.9 at best (ff_cold) |
+| zero_offset, 3 sigma of 30 draws | within 10 mV | -5.91 (ss_cold) | -5.91 to 5.50 |
+| power at tt, code 512 | at most 2.0 mW | 1.390 | |
+| unit_sigma, extracted array, 4 draws a corner | at most 0.4 % | 0.336 (ss_cold, draw 2) | 0.202 at best |
 | dnl_inl_yield, model | at least 99 % | not built | |
 | sfdr, model (stretch) | at least 62 dB | not built | |
 | model_agreement | at most 0.1 LSB | not built | |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | |
 | flow_violations, flow_slack | 0 violations, slack at least 0 ns | not built | |
-| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.201 (tt, 512 to 511) | ss_cold 0.195, ff_cold 0.186; ss_hot timed out |
-| full_scale_span (project), 30 draws | within 20 LSB | 13.3 (ss_cold) | -12.8 to 13.3 |
-| noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 1360 (ss_hot, code 1023): not met | 474 at best (code 512) |
-| noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 715 (ss_hot, code 1023): not met | 312 at best (code 512) |
+| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.180 (ss_cold, 511 to 512) | tt 0.068, ss_hot 0.158, ff_cold 0.068 |
+| full_scale_span (project), 30 draws | within 20 LSB | -19.1 (ss_cold, draw 15) | -18.0 to 13.9 |
+| noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 1448 (ss_hot, code 1023): not met | 509 at best (code 512) |
+| noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 770 (ss_hot, code 1023): not met | 330 at best (code 512) |
 
-The carries bench also prints the INL bow that the 63 carries imply: 0.52 LSB
-at ss_hot, 0.35 at tt and 0.25 at ff_cold, against the project's 0.3 LSB
-target (same run). In the same run `signoff run signoff/iarray.toml` (DRC,
-LVS, extraction, unit_sigma on the array alone, and the layout fault caught by
-LVS) ended SIGNOFF PASS, and the Miller-capacitor fault was caught. The error
-budget (`doc/error-budget.md`) gives each figure per corner, and the
-crossings.
+The carries bench also prints the INL bow that the 63 carries imply: 0.405 LSB
+at ss_hot, 0.287 at tt, 0.197 at ss_cold and 0.219 at ff_cold, against the
+project's 0.3 LSB target (same run). In the same run `signoff run signoff/iarray.toml` (DRC, LVS,
+extraction, unit_sigma on the array alone, and the layout fault caught by LVS)
+ended SIGNOFF PASS, `signoff run signoff/gouri.toml` ended SIGNOFF OPEN with
+only the rows listed in `signoff/pending` open, the Miller-capacitor fault was
+caught, and `.ci/run` took 58 minutes. The error budget gives each figure
+per corner, and the crossings.
 
 ## Use
 

@@ -502,3 +502,28 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     rising carry now leads, because the mux's nfet resistance does not
     track R_FB C_LEAD; a slightly smaller C_VP would centre the corners and
     was not simulated.
+65. **Fast and hot at low supply on the present tree.** With the W 4.0
+    unit, the start-up boost and the longer tap filter, power_up at ff,
+    1.71 V, 85 C, res and cap low gave an end level 10.4 LSB low at 80 us
+    and 73.8 us to settle within 1 LSB (`signoff sim benches/crossings.toml
+    power_up --corner ff_hot_low`), against 107.9 LSB low and no time
+    before (note 51), and 21.2 us at ss, 1.71 V, 85 C, res and cap low. A
+    copy of that deck run to 150 us showed the boost off from 20 us (its
+    sense node at 0.03 V), the R_bias tap rb82 still creeping from 0.390 V
+    at 60 us to 0.398 V at 150 us against VREF 82 / 85 = 0.401 V, and the
+    replica drain D at 0.467 V with O1 at 0.34 V, so the V-to-I amplifier
+    is slow there and the trim loop is still out of range. VOUT at 150 us
+    was 9.9 LSB low. Not mended.
+66. **Full-scale span: one draw past 15 LSB.** In the sign-off run of
+    c6769d0 draw 15 of the offset run gave -18.0 LSB at tt and -19.1 at
+    ss_cold, against the target of 15 LSB (row 20), and the other 29 draws
+    stayed within -13.2 to +13.9 LSB. The span's sigma was 6.9 to 8.0 LSB
+    a corner, against 4.9 to 5.9 in the run of 0f8d3d4. Copies of the 30 tt
+    decks with the run's own .spiceinit (without it ngspice draws other
+    values) printed V(RB), the V-to-I output that should equal VREF: its
+    offset had a sigma of 1.50 mV, 3.7 LSB of span, and the rest (the PMOS
+    I_ref and copy groups and the replica against the array) 5.8 LSB. In
+    draw 15 RB sat 4.39 mV under VREF (-10.8 LSB, 2.9 sigma) and the rest
+    gave -7.2 LSB. Meeting 15 LSB in every draw needs both terms smaller,
+    a larger V-to-I pair and load and larger mirror groups; no attempt is
+    made yet.

@@ -2,19 +2,12 @@
 
 This budget states what sets each figure of GOURI, what it was given, and what
 the circuit does. Unless a line names another source, measured figures come
-from the sign-off run of commit 0f8d3d4 (`.ci/run` on a clean clone with an
+from the sign-off run of commit c6769d0 (`.ci/run` on a clean clone with an
 empty HOME, `signoff run signoff/gouri.toml`), read from that run's
-`build/signoff/gouri/spec/BENCH/CORNER/run.log`. That run was stopped after
-72 minutes, before its ss_hot carries and ss_hot glitch had finished (the
-operating points were too slow; design notes, 47), so those two have no figure
-here. Commit 0f8d3d4 had the wider cascode of design note 44, attempt 1, with
-VB_CAS 53 mV lower; the carry glitch it gave (design notes, 50) took the
-cascode back to W 8 um, L 0.5 um and VB_CAS back to 108 Ru, so the cells'
-headroom, Ro, carries, settling and glitch of the present design differ from
-the tables below, which are marked where it matters. The current-cell array
-is the drawn one, extracted with capacitance only; every other block is a
-schematic with junction areas and the estimated wire loads of the wire-load
-section. The limits are the specification's; budgets and targets are the
+`build/signoff/gouri/spec/BENCH/CORNER/run.log`. The current-cell array is the
+drawn one, extracted with capacitance only; every other block is a schematic
+with junction areas and the estimated wire loads of the wire-load section.
+The limits are the specification's; budgets and targets are the
 architecture's.
 
 ## Matching and yield
@@ -36,21 +29,20 @@ arithmetic on the kit's model file, not a simulation.
 
 eps is taken from the cells bench, 64 unit currents of the extracted array into
 0.400 V with the array biased by gouri_bias, four draws a corner (row
-unit_sigma, at most 0.4 %). With the present W 4.0 um, L 20 um source unit
-(320 um^2 of gate a cell, the bias generator's replica and coarse units the
-same) the draws gave (design notes, 54, `signoff run signoff/iarray.toml` in a
-working copy of 5a19107 with this unit):
+unit_sigma, at most 0.4 %):
 
-| corner | sigma of the 64 currents, least to greatest of 4 draws (%) |
-|---|---|
-| tt | 0.210 to 0.244 |
-| ss_cold | 0.255 to 0.296 |
-| ss_hot | 0.196 to 0.228 |
-| ff_cold | 0.233 to 0.271 |
+| corner | sigma of the 64 currents, draws 1 to 4 (%) | mean (uA) |
+|---|---|---|
+| tt | 0.230 0.276 0.217 0.229 | 1.954 |
+| ss_cold | 0.279 0.336 0.263 0.279 | 1.768 |
+| ss_hot | 0.214 0.257 0.202 0.214 | 1.681 |
+| ff_cold | 0.255 0.307 0.240 0.255 | 2.322 |
 
-The source gate is sized at the coldest overdrive, and every draw meets the
-architecture's 0.30 % target, with 1.3 % of it to spare at ss_cold. The
-earlier W 2.8 um unit gave 0.233 to 0.365 % (cells, sign-off run of 8a896de).
+The source gate is 320 um^2 a cell (four units W 4.0 um, L 20 um, and the bias
+generator's replica and coarse units the same), sized at the coldest
+overdrive. The 0.30 % target is missed in one draw at ss_cold (0.336 %) and
+one at ff_cold (0.307 %) (pending, eps-target). The earlier W 2.8 um unit gave
+up to 0.365 % (cells, sign-off run of 8a896de).
 
 ## Headroom at a 0.400 V summing node
 
@@ -61,15 +53,13 @@ least Vov + 40 mV, cascode Vds at least Vdsat + 40 mV, switch drop at most
 
 | corner | source Vds (V) | cascode Vds (V) | switch drop (mV) | Ro at 0.400 V (Mohm) | Ro at 0.419 V (Mohm) |
 |---|---|---|---|---|---|
-| tt | 0.245 | 0.166 | 3.01 | 221 | 261 |
-| ss_cold | 0.221 | 0.191 | 3.11 | 379 | 415 |
-| ss_hot | 0.259 | 0.152 | 4.12 | 178 | 226 |
-| ff_cold | 0.230 | 0.183 | 2.19 | 260 | 289 |
+| tt | 0.267 | 0.144 | 3.01 | 210 | 258 |
+| ss_cold | 0.241 | 0.170 | 3.11 | 334 | 376 |
+| ss_hot | 0.278 | 0.132 | 4.12 | 176 | 234 |
+| ff_cold | 0.252 | 0.160 | 2.19 | 230 | 264 |
 
-These figures are for the W 16 um, L 1 um folded cascode of the run. With the
-present W 8 um, L 0.5 um cascode and VB_CAS 53 mV higher, Ro at ss_hot is
-132 to 135 Mohm with the drain at 0.400 V and 178 to 181 Mohm at 0.419 V
-(cells, ss_hot, two draws, on the final tree).
+Ro misses the 250 Mohm target at tt, ss_hot and ff_cold with the drain at
+0.400 V (pending, ro-target; design notes, 44 and 58).
 
 ## Input common mode
 
@@ -78,10 +68,10 @@ tail device's Vds - Vdsat. Budget: at least 0.3 V of tail Vds at ss_cold.
 
 | corner | output amplifier (V) | V-to-I (V) | replica amplifier (V) | VB_CAS buffer (V) |
 |---|---|---|---|---|
-| tt | 0.502 | 0.796 | 0.625 | 0.111 |
-| ss_cold | 0.287 | 0.512 | 0.361 | 0.122 |
-| ss_hot | 0.415 | 0.700 | 0.518 | 0.073 |
-| ff_cold | 0.581 | 0.864 | 0.711 | 0.152 |
+| tt | 0.502 | 0.796 | 0.625 | 0.157 |
+| ss_cold | 0.287 | 0.512 | 0.361 | 0.167 |
+| ss_hot | 0.415 | 0.700 | 0.518 | 0.118 |
+| ff_cold | 0.581 | 0.864 | 0.711 | 0.198 |
 
 ## The carry as a signed sum
 
@@ -103,17 +93,18 @@ with uniform string steps and end-point LSB:
 
 | corner | least carry (LSB) | greatest | e(1) | e(63) | CMRR (dB) | cmrr term, j = 63 | ro term, j = 63 | ratio and remainder, j = 63 | sum of the 63 errors | INL bow (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.968 | 1.001 | +0.0007 | -0.0315 | 84.6 | -0.0008 | -0.0341 | +0.0034 | -0.969 | 0.265 |
-| ss_cold | 0.980 | 1.000 | +0.0000 | -0.0201 | 94.5 | -0.0003 | -0.0220 | +0.0022 | -0.631 | 0.165 |
-| ss_hot | not measured |
-| ff_cold | 0.978 | 1.000 | +0.0001 | -0.0225 | 88.0 | -0.0006 | -0.0245 | +0.0026 | -0.704 | 0.186 |
+| tt | 0.966 | 1.001 | +0.0007 | -0.0342 | 84.6 | -0.0008 | -0.0360 | +0.0026 | -1.054 | 0.287 |
+| ss_cold | 0.976 | 1.000 | -0.0000 | -0.0239 | 94.5 | -0.0003 | -0.0250 | +0.0014 | -0.753 | 0.197 |
+| ss_hot | 0.953 | 1.002 | +0.0018 | -0.0474 | 76.5 | -0.0011 | -0.0499 | +0.0036 | -1.437 | 0.405 |
+| ff_cold | 0.973 | 1.000 | +0.0001 | -0.0266 | 88.0 | -0.0006 | -0.0277 | +0.0017 | -0.833 | 0.219 |
 
-Targets at every corner: each carry within 0.95 to 1.05 LSB, INL bow at most
-0.3 LSB, CMRR at least 60 dB, Ro toward 250 Mohm (the row stays 0.5 to
-1.5 LSB). The CMRR term is under 0.001 LSB at every corner measured, and the
-INL bow meets its target at tt, ss_cold and ff_cold with the run's wider
-cascode. With the present cascode Ro is lower and the bow larger: 0.35 LSB at
-tt with this amplifier in the `make sim` run of design note 48. The target is open at tt and ss_hot (pending, carry-target).
+The ro term uses the least Ro at 0.400 V and the mean cell current of the
+cells bench at the same corner, and the ratio and remainder column is what is
+left of e(63). Targets at every corner: each carry within 0.95 to 1.05 LSB,
+INL bow at most 0.3 LSB, CMRR at least 60 dB, Ro toward 250 Mohm (the row
+stays 0.5 to 1.5 LSB). The CMRR term stays near 0.001 LSB, so Ro sets the
+carries. Every carry meets its target at every corner, and the bow meets its
+target except at ss_hot, 0.405 LSB (pending, carry-target; design notes, 58).
 
 ## Carry glitch
 
@@ -121,18 +112,19 @@ Glitch bench, the major carry through the logic both ways: the output's error
 against the new static level, averaged over the 500 ns after the clock edge
 (project row carry_glitch, 0.25 LSB; target 0.2 LSB):
 
-| corner | 511 to 512, run of 0f8d3d4 (LSB) | 512 to 511, run of 0f8d3d4 | 511 to 512, final tree | 512 to 511, final tree |
-|---|---|---|---|---|
-| tt | 0.070 | 0.268 | 0.024 | 0.201 |
-| ss_cold | 0.043 | 0.248 | 0.121 | 0.195 |
-| ss_hot | not finished | not finished | 0.134 | 0.180 |
-| ff_cold | 0.096 | 0.235 | 0.020 | 0.186 |
+| corner | 511 to 512 (LSB) | 512 to 511 (LSB) |
+|---|---|---|
+| tt | 0.068 | 0.064 |
+| ss_cold | 0.180 | 0.025 |
+| ss_hot | 0.158 | 0.037 |
+| ff_cold | 0.028 | 0.068 |
 
-The final tree's figures are from `signoff sim signoff/gouri.toml glitch
---corner CORNER`, one corner at a time. The falling carry is the larger at
-every corner measured, and the wider cascode of the run raised it (design
-notes, 50); why the falling carry now leads, where the rising one did before
-the amplifier and the buffers changed, is not analysed. The 0.2 LSB target is missed by 0.001 LSB at tt.
+The error is a tail of about 150 ns, not a spike: the tap filter's settling
+differs between a rising carry (tap 0, 16 Ru of string behind it) and a
+falling one (tap 15, 1 Ru), and the turning-on cell's late charge partly
+offsets it. Four 16 Ru blocks in the filter make the string's share small
+(design notes, 63 and 64). At the slow corners the rising carry leads,
+because the mux's nfet resistance does not track R_FB C_LEAD.
 
 ## Settling and the bias kick
 
@@ -142,17 +134,17 @@ rising edge (budget 50 uV at 400 ns):
 
 | corner | rise (ns) | fall (ns) | VB_SRC error at 400 ns (uV) | at 3 us (uV) |
 |---|---|---|---|---|
-| tt | 251.1 | 143.0 | 11.1 | -0.9 |
-| ss_cold | 295.5 | 212.1 | 7.3 | 0.7 |
-| ss_hot | 377.9 | 207.9 | 9.2 | 0.1 |
-| ff_cold | 213.4 | 159.1 | 12.2 | -0.8 |
+| tt | 313.0 | 209.5 | 2.7 | -1.5 |
+| ss_cold | 321.4 | 204.5 | 2.9 | 0.5 |
+| ss_hot | 353.5 | 195.6 | 4.1 | 0.1 |
+| ff_cold | 269.2 | 168.6 | 4.1 | -0.9 |
 
 The rising step is the longer. The 63 cells pull SUM down and into triode, the
 amplifier slews (10.5 V/us rising at ss_hot in the amplifier's scratch deck),
-and VB_SRC's kick recovers through the class-AB follower. The rise at ss_hot, 378 ns, was the thinnest margin of the settling row. It
-grew from 334 ns with the run's wider cascode (about 6 fF more a cell on SUM
-at code 1023); with the final tree it is 315.1 ns, and VB_SRC is 2.7 uV off at 400 ns
-(settle, ss_hot, one corner).
+and VB_SRC's kick recovers through the class-AB follower. The rise at ss_hot,
+353.5 ns, is the thinnest margin of the settling row; the W 4.0 source unit
+added about 45 ns there with its larger gate area on VB_SRC (design notes,
+57).
 
 ## Loops
 
@@ -162,14 +154,14 @@ core. Output amplifier at codes 0, 512 and 1023, bias loops at code 1023 (row
 
 | corner | amplifier PM, codes 0 / 512 / 1023 (deg) | UGF (MHz) | A0 at VOUT 0.4 / 0.9 / 1.4 V (dB) | V-to-I PM | VB_SRC loop PM | VB_CAS loop PM |
 |---|---|---|---|---|---|---|
-| tt | 85.9 / 80.1 / 71.7 | 16.7 / 12.9 / 10.4 | 91.5 / 92.0 / 90.1 | 72.9 | 72.4 | 89.8 |
-| ss_cold | 83.7 / 90.0 / 83.1 | 29.9 / 18.2 / 13.0 | 98.1 / 97.7 / 94.5 | 79.0 | 72.7 | 89.8 |
-| ss_hot | 91.9 / 86.1 / 77.7 | 14.2 / 10.5 / 8.0 | 88.0 / 88.9 / 85.3 | 81.3 | 74.6 | 89.8 |
-| ff_cold | 78.7 / 72.7 / 62.9 | 21.8 / 17.2 / 13.8 | 94.9 / 94.8 / 92.7 | 64.0 | 69.6 | 89.9 |
+| tt | 85.9 / 80.4 / 72.3 | 16.1 / 13.3 / 11.2 | 91.5 / 92.0 / 90.1 | 72.9 | 70.1 | 89.9 |
+| ss_cold | 87.1 / 89.7 / 83.2 | 27.7 / 19.0 / 14.1 | 98.1 / 97.7 / 94.5 | 79.0 | 71.2 | 89.8 |
+| ss_hot | 91.8 / 86.6 / 78.9 | 13.6 / 10.9 / 8.7 | 88.0 / 88.9 / 85.3 | 81.3 | 72.2 | 89.9 |
+| ff_cold | 79.0 / 72.9 / 63.0 | 21.1 / 17.6 / 14.7 | 94.9 / 94.7 / 92.7 | 64.0 | 67.3 | 89.9 |
 
-The amplifier's unity-gain frequency at ss_hot, code 1023, is 8.0 MHz, at the
-architecture's floor. The VB_CAS buffer's tail keeps 73 mV above Vdsat at
-ss_hot, down from 118 mV with VB_CAS 53 mV lower; it carries no signal.
+The amplifier's unity-gain frequency at ss_hot, code 1023, is 8.7 MHz, near
+the architecture's floor of 8 MHz. The VB_CAS buffer's tail keeps 118 mV above
+Vdsat at ss_hot; it carries no signal.
 
 ## Start-up
 
@@ -178,10 +170,14 @@ Power_up bench, supply ramped from 0 V in 1 us, code 512 (row 50 us, target
 
 | corner | time (us) | end level against 0.400 V + 512 VREF / 425 (LSB) |
 |---|---|---|
-| tt | 30.4 | -0.06 |
-| ss_cold | 33.9 | -0.01 |
-| ss_hot | 45.3 | -0.41 |
-| ff_cold | 20.7 | +0.10 |
+| tt | 23.4 | -0.03 |
+| ss_cold | 25.1 | +0.05 |
+| ss_hot | 31.6 | -0.36 |
+| ff_cold | 16.9 | +0.10 |
+
+A boost adds 4 uA to the V-to-I amplifier's tail until the cell current,
+sensed on NU, passes about 1 uA, because while PG slews only about 0.3 uA of
+the 1 uA tail charges the Miller capacitor (design notes, 60 to 62).
 
 ## Offset and full scale
 
@@ -195,19 +191,21 @@ the project's row full_scale_span, within 20 LSB of 1023 VREF / 425 (target
 
 | corner | zero-code mean (mV) | sigma (mV) | worst of mean +- 3 sigma (mV) | span least (LSB) | greatest | sigma | draws |
 |---|---|---|---|---|---|---|---|
-| tt | -0.73 | 1.82 | 6.19 | -10.4 | +8.9 | 5.0 | 30 |
-| ss_cold | -0.77 | 1.81 | 6.21 | -10.7 | +12.5 | 5.9 | 30 |
-| ss_hot | -0.70 | 1.84 | 6.21 | -11.5 | +8.5 | 4.9 | 30 |
-| ff_cold | -0.74 | 1.79 | 6.10 | -10.1 | +11.9 | 5.5 | 30 |
+| tt | -0.23 | 1.88 | 5.87 | -18.0 | +10.5 | 7.0 | 30 |
+| ss_cold | -0.25 | 1.89 | 5.91 | -19.1 | +13.9 | 8.0 | 30 |
+| ss_hot | -0.20 | 1.90 | 5.90 | -18.7 | +10.4 | 6.9 | 30 |
+| ff_cold | -0.24 | 1.85 | 5.80 | -18.2 | +12.6 | 7.5 | 30 |
 
 The span moves with I_ref, set by the V-to-I pair's offset and the PMOS I_ref
 and copy groups' mismatch. R_bias (85 Ru) against R_FB (16 Ru) adds about
-0.27 % (2.7 LSB) at delta = 0.98 %.
+0.27 % (2.7 LSB) at delta = 0.98 %. One draw of 30 (draw 15) misses the
+15 LSB target at every corner, -18.0 to -19.1 LSB, and every other draw stays
+within 13.9 LSB (pending, span-target; design notes, 66).
 
 ## Power
 
 Power bench, code 512 through the logic, averaged over a transient (row
-2.0 mW at tt): 1.391 mW.
+2.0 mW at tt): 1.390 mW.
 
 ## Noise
 
@@ -218,14 +216,15 @@ small-signal noise: ngspice has no periodic noise analysis), density at
 
 | corner | density, code 512 (nV/rtHz) | code 1023 | integral, code 512 (uV rms) | code 1023 |
 |---|---|---|---|---|
-| tt | 569 | 1152 | 340 | 685 |
-| ss_cold | 506 | 1025 | 311 | 627 |
-| ss_hot | 667 | 1351 | 354 | 713 |
-| ff_cold | 472 | 956 | 325 | 658 |
+| tt | 613 | 1240 | 369 | 743 |
+| ss_cold | 516 | 1043 | 330 | 666 |
+| ss_hot | 715 | 1448 | 383 | 770 |
+| ff_cold | 509 | 1031 | 352 | 710 |
 
 Not met. Noise on VB_SRC reaches VOUT with the gain 63 gm_cell R_FB, about 10
-at code 1023. Quieting the class-AB follower's bias branches took tt from 1642
-to 1152 nV/rtHz at code 1023. What is left enters through the VB_SRC trim
+at code 1023, and the W 4.0 unit's higher gm raised it by about 7 %. Quieting
+the class-AB follower's bias branches took tt from 1642 to 1160 nV/rtHz at
+code 1023 with the W 2.8 unit. What is left enters through the VB_SRC trim
 loop's reference and the V-to-I mirror. Meeting 150 nV/rtHz takes a slow trim
 loop (crossover 1 to 2 kHz) with a fast start-up mode that the logic leaves
 after a count, which is not built (design notes, 49).
@@ -236,8 +235,9 @@ A capacitance-only extraction cannot show the VSS rail's resistance at DC.
 The array's VSS is a met3 plane fed at the array's centroid. `make layout`
 solves the drawn plane (56 mohm/sq, the kit's highest met3 value) with 128 uA
 fed at the centroid: the largest source difference between two cells is
-2.18 uV (17 mohm), which at gm/Id 12.8 /V is a systematic spread of 0.0028 %
-(target 0.05 %). The model adds it.
+2.27 uV (18 mohm), which at gm/Id 12.8 /V is a systematic spread of 0.0029 %
+(target 0.05 %). The gm/Id of 12.8 /V is the W 2.8 unit's; the W 4.0 unit
+runs at a higher gm/Id, still far under the target. The model adds it.
 
 ## Wire loads
 
@@ -260,7 +260,11 @@ on VB_SRC against about 120 pF of gate).
 
 Each block's shortest bench, run once outside CI at the crossings that the
 specification's ranges allow, with `signoff sim benches/crossings.toml BENCH
---corner CROSSING` (two mismatch draws for cells and offset). Slow and cold
+--corner CROSSING` (two mismatch draws for cells and offset). The table was
+recorded with commit db80618, before the W 4.0 unit, the start-up boost and
+the longer tap filter; on the tree of c6769d0 power_up took 73.8 us with its
+end level 10.4 LSB low at ff, 1.71 V, 85 C, res and cap low, and 21.2 us at
+ss, 1.71 V, 85 C, res and cap low (design notes, 65). Slow and cold
 (ss, 1.71 V, -40 C) is the ss_cold corner of every sign-off run.
 
 | block | bench | crossing | figure | result |
