@@ -13,8 +13,8 @@ import sys
 NCELL = 64
 NUNIT = 4
 
-# The source unit is 80 um^2 (320 um^2 a cell) for eps under 0.30 % at the cold
-# corners. L 20 is the model's longest, and a narrower unit would raise Vov past the
+# The source unit is 80 um^2 (320 um^2 a cell), sized toward eps of 0.30 % at the
+# cold corners. L 20 is the model's longest, and a narrower unit would raise Vov past the
 # 0.40 V of headroom at ss_hot. The replica and coarse units in gouri_bias must keep
 # the same size, or the cell current no longer follows I_ref.
 SRC_W, SRC_L = 4.0, 20.0

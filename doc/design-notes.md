@@ -527,3 +527,21 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     gave -7.2 LSB. Meeting 15 LSB in every draw needs both terms smaller,
     a larger V-to-I pair and load and larger mirror groups; no attempt is
     made yet.
+67. **Full-scale span, attempts 1 to 3.** Each attempt changed gouri_bias
+    in the 30 tt decks of the offset run of c6769d0 (copied with that run's
+    .spiceinit) and printed V(RB) with the span. The present circuit gave a
+    span sigma of 7.02 LSB, mean -1.08, V-to-I offset sigma 1.50 mV.
+    Attempt 1, the V-to-I pair at twice the area (W 148 L 1.5, four
+    fingers) and its load at W 2.5 L 20: the offset sigma fell only to
+    1.35 mV and the span's rest stayed at 5.8 LSB, while the load no longer
+    had the second stage's density, so the offset's mean moved to -2.73 mV
+    and the span's to -6.8 LSB (draw 15 at -20.9). Attempt 2 added mirror
+    groups at twice the area (XPR and XPC units W 22.6 L 11.3, the same
+    W/L): the rest fell to 4.7 LSB, with the same shifted mean. Attempt 3,
+    attempt 2 with the load back at W 2 L 16: span sigma 5.67 LSB, mean
+    -1.56, every draw within -14.1 to +8.8 LSB (draw 15 at -14.1), V-to-I
+    offset sigma 1.33 mV. A sigma from 30 draws carries about 13 % of its
+    own, and the draws change with the netlist, so the gain is indicative.
+    Attempt 3 doubles the gate load on PG and was run at tt only; its
+    stability, power_up, noise and the other corners were not run, so it is
+    not in the product.

@@ -200,7 +200,7 @@ The span moves with I_ref, set by the V-to-I pair's offset and the PMOS I_ref
 and copy groups' mismatch. R_bias (85 Ru) against R_FB (16 Ru) adds about
 0.27 % (2.7 LSB) at delta = 0.98 %. One draw of 30 (draw 15) misses the
 15 LSB target at every corner, -18.0 to -19.1 LSB, and every other draw stays
-within 13.9 LSB (pending, span-target; design notes, 66).
+within 13.9 LSB (pending, span-target; design notes, 66 and 67).
 
 ## Power
 
