@@ -438,7 +438,8 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     points in 48 s). A direct Newton solve of the whole core fails from any
     start, while gouri_bias alone converges directly. With the 63 drivers'
     latches replaced by ideal sources one fallback took 8 s against 36 s,
-    so the kit cells set most of each point's cost. The bench keeps its
+    so the kit cells set most of each point's cost. These scratch copies ran
+    without the sign-off run's .spiceinit (note 66). The bench keeps its
     operating points; the cause of the failed direct solve is not found.
 60. **Power-up at ss_hot, the diagnosis.** At ss_hot the output took
     43.5 us to settle within 1 LSB (power_up, ss_hot, tree of 92322ed), in
@@ -451,7 +452,8 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     overshoots its end level by 4.6 mV while the trim is still off, D leaves
     its start-up clamp and crosses rb82 near 29 us, and O1 then settles with
     the VB_SRC loop's time constant of about 5 us. The VB_CAS buffer and the
-    output amplifier are not on the critical path.
+    output amplifier are not on the critical path. Attempt 1 was the W 4.0
+    unit of notes 54 and 57, which gave 40.6 us at ss_hot.
 61. **Power-up, attempt 2: a start-up boost on the V-to-I tail.** A
     PMOS on VBP adds about 4 uA to the V-to-I tail through a switch, held on
     until one mirror unit on PG carries more than about 1 uA taken from
