@@ -87,7 +87,7 @@ clean clone of the commit named in the README's results.
    * - R11
      - output noise costs about 1.7 effective bits
      - high
-     - the class-AB follower's sink branch at a lower gm/I: 1642 to 1152 nV/rtHz at tt, code 1023; not met, the noise rows stand in the pending list; the slow trim loop with a counted start-up is not built
+     - the class-AB follower's sink branch at a lower gm/I: 1642 to 1160 nV/rtHz at tt, code 1023 (design notes, 49); not met, the noise rows stand in the pending list; the slow trim loop with a counted start-up is not built
      - noise at every corner; power_up
    * - R12
      - every carry is short, most at ss_hot, and bows the INL
@@ -132,7 +132,7 @@ clean clone of the commit named in the README's results.
    * - R20
      - Ro of 250 Mohm has little headroom at ss_hot
      - medium
-     - three attempts in the design notes; the folded W 16 L 1 cascode with a lower VB_CAS raised the carry glitch past its row and was taken back; the W 4.0 source unit gives 169 to 235 Mohm at ss_hot, and a lower VB_CAS on it no more; target open (pending ro-target)
+     - three attempts in the design notes; the folded W 16 L 1 cascode with a lower VB_CAS raised the carry glitch past its row and was taken back; the W 4.0 source unit gives 176 to 236 Mohm at ss_hot (cells, sign-off run of c6769d0), and a lower VB_CAS on it no more; target open (pending ro-target)
      - cells (ro_mohm, cas_vds_v), carries
    * - R21
      - the schematics carry no wire loads

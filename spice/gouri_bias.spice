@@ -53,8 +53,11 @@ XPL7 PG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 * start-up tail boost
 * tv rests on ov while pg slews, so little of the tail reaches the miller capacitor.
 * 4 ua more flows until iu, sensed on nu and not on pg, passes about 1 ua.
+* two vbp units, the 1 ua threshold
 XSR START VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
+* one sink diode's size, so it carries iu
 XSN START NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8
+* eight vbp units, 4 ua
 XBT BOOST VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4
 * lvt for its gate drive over tv at ss_cold
 XBS BOOST START TV VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5

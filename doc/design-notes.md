@@ -534,7 +534,7 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     .spiceinit) and printed V(RB) with the span. The present circuit gave a
     span sigma of 7.02 LSB, mean -1.08, V-to-I offset sigma 1.50 mV.
     Attempt 1, the V-to-I pair at twice the area (W 148 L 1.5, four
-    fingers) and its load at W 2.5 L 20: the offset sigma fell only to
+    fingers) and its load at W 2.5 L 20 (first drawn at L 22.6, which no nfet_01v8 model bin covers, so every deck stopped on a missing model): the offset sigma fell only to
     1.35 mV and the span's rest stayed at 5.8 LSB, while the load no longer
     had the second stage's density, so the offset's mean moved to -2.73 mV
     and the span's to -6.8 LSB (draw 15 at -20.9). Attempt 2 added mirror
