@@ -1,6 +1,7 @@
 # GOURI: build, simulate and sign off.
 #   make cosim   the logic, built for ngspice's d_cosim (Verilator via vlnggen)
 #   make sim     the whole circuit at the typical corner, printing its figures
+#   make logic-tb  the logic's testbenches in Verilator and Icarus
 #   make test    signoff run, whole, on each configuration in signoff/
 SHELL := /bin/bash
 NGSPICE ?= ngspice
@@ -8,7 +9,7 @@ VLNGGEN ?= $(shell dirname $$(command -v $(NGSPICE)))/../share/ngspice/scripts/v
 RTL := rtl/gouri_logic.sv rtl/gouri_cosim.sv
 COSIM := build/cosim/gouri_cosim.so
 
-.PHONY: all cosim netlists sim test clean check-netlists
+.PHONY: all cosim netlists sim test clean check-netlists logic-tb
 
 all: cosim netlists layout
 
@@ -70,3 +71,7 @@ build/layout/gouri_iarray.gds: layout/gouri_iarray.py spice/gen_iarray.py
 	$(PYTHON_EXE) layout/gouri_iarray.py $@
 layout-png: build/layout/gouri_iarray.gds
 	$(PYTHON_EXE) layout/render_png.py $< doc/gouri_iarray.png
+
+# The logic's testbenches in Verilator and Icarus, in build/logic_tb.
+logic-tb:
+	python3 rtl/tb/run_logic_tb.py

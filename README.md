@@ -79,11 +79,12 @@ per corner, and the crossings.
 
 ## Use
 
-On a fresh machine of the project's kind (ngspice 45, Verilator, the SKY130 kit
-under `PDK_ROOT`, and the sign-off command `signoff`):
+On a fresh machine of the project's kind (ngspice 45, Verilator, Icarus Verilog,
+the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`):
 
     make sim     # every bench at the typical corner, side by side, then one table of their figures
     make test    # signoff run, whole, on each configuration in signoff/ (what CI runs)
+    make logic-tb  # the logic's testbench in Verilator and Icarus, and the Icarus reset test
 
 `make cosim` alone builds the logic for d_cosim (`build/cosim/gouri_cosim.so`)
 with ngspice's `vlnggen`. CI is `.ci/run`: it installs what it uses, builds
