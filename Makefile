@@ -2,13 +2,14 @@
 #   make cosim   the logic, built for ngspice's d_cosim (Verilator via vlnggen)
 #   make sim     the whole circuit at the typical corner, printing its figures
 #   make test    signoff run, whole, on each configuration in signoff/
+#   make flow    the logic through the stock OpenROAD flow, printing its figures
 SHELL := /bin/bash
 NGSPICE ?= ngspice
 VLNGGEN ?= $(shell dirname $$(command -v $(NGSPICE)))/../share/ngspice/scripts/vlnggen
 RTL := rtl/gouri_logic.sv rtl/gouri_cosim.sv
 COSIM := build/cosim/gouri_cosim.so
 
-.PHONY: all cosim netlists sim test clean check-netlists
+.PHONY: all cosim netlists sim test clean check-netlists flow check-flow-figures
 
 all: cosim netlists layout
 
@@ -52,6 +53,13 @@ check-netlists:
 	python3 tests/check_netlists.py
 	@if python3 tests/check_netlists.py tests/cases/ideal_probe.spice >/dev/null; then \
 	  echo "check_netlists passed a netlist with a probe source"; exit 1; fi
+
+# The logic through the stock OpenROAD flow in build/flow, and a check of how its
+# reports are read.
+flow:
+	bash flow/run.sh
+check-flow-figures:
+	bash tests/check_flow_figures.sh
 
 # The whole circuit at the typical corner: every bench on one core in its own
 # build/sim/BENCH, JOBS at once, longest first, then one table of their figures.
