@@ -70,3 +70,29 @@ build/layout/gouri_iarray.gds: layout/gouri_iarray.py spice/gen_iarray.py
 	$(PYTHON_EXE) layout/gouri_iarray.py $@
 layout-png: build/layout/gouri_iarray.gds
 	$(PYTHON_EXE) layout/render_png.py $< doc/gouri_iarray.png
+
+# The long records, outside CI: the full-code ramp at every corner, and 1000
+# mismatch draws of the extracted array at ss_cold (seeds 1 to 500 and 10001 to
+# 10500). Each worker is one signoff sim on one core, and its exit code is kept
+# in build/records/NAME.rc for the collector.
+RECORDS := benches/records.toml
+RAMP_CORNERS := tt ss_cold ss_hot ff_cold
+MC_CORNER := ss_cold
+MC_SEEDS := 0 1
+MC_SAMPLES := 500
+.PHONY: ramps mc1000
+ramps: all
+	mkdir -p build/records
+	for corner in $(RAMP_CORNERS); do \
+	  out=build/records/ramp_full_$$corner; rm -f $$out.rc; \
+	  { signoff sim $(RECORDS) ramp_full --corner $$corner -j 1 --out $$out > $$out.log 2>&1; echo $$? > $$out.rc; } & \
+	done; wait
+	python3 benches/records/collect.py ramps $(RAMP_CORNERS)
+
+mc1000: all
+	mkdir -p build/records
+	for seed in $(MC_SEEDS); do \
+	  out=build/records/cells_draw_$$seed; rm -f $$out.rc; \
+	  { signoff sim $(RECORDS) cells_draw --corner $(MC_CORNER) --samples $(MC_SAMPLES) --seed $$seed -j 1 --out $$out > $$out.log 2>&1; echo $$? > $$out.rc; } & \
+	done; wait
+	python3 benches/records/collect.py mc1000 --corner $(MC_CORNER) --samples $(MC_SAMPLES) $(MC_SEEDS)
