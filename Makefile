@@ -12,7 +12,7 @@ COSIM := build/cosim/gouri_cosim.so
 
 .PHONY: all cosim netlists sim test clean check-netlists logic-tb flow check-flow-figures
 
-all: cosim netlists layout
+all: cosim netlists layout venv
 
 # vlnggen names its library after a .v source; with .sv sources it writes ".so",
 # which is renamed here.
@@ -43,11 +43,27 @@ clean:
 # Each run's last line is its verdict; only SIGNOFF PASS is signed off, and
 # SIGNOFF OPEN means everything that fails stands on signoff/pending.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: all check-netlists
+test: all check-netlists check-flow-figures pytest
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c || rc=1; \
 	done; exit $$rc
+
+# The model's Python (numpy, scipy, pytest, matplotlib) in its own environment under
+# build/, pinned in model/requirements.txt; the command benches run on it.
+VENV := build/venv
+MODEL_PYTHON := $(VENV)/bin/python
+.PHONY: venv pytest
+venv: $(VENV)/installed
+$(VENV)/installed: model/requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(MODEL_PYTHON) -m pip install -q -r $<
+	touch $@
+
+# the model's known results, the extractor and the spectrum
+pytest: venv
+	$(MODEL_PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # product netlists hold no ideal source; the planted case must be rejected
 check-netlists:
