@@ -58,6 +58,10 @@ def main():
     noise = noise_uv * 1e-6 * rng.standard_normal((DRAWS, RECORD))
     sfdr, snr = sfdr_snr(levels[:, codes] + noise)
 
+    np.savetxt(run.folder / "draws.csv",
+               np.column_stack([linearity.peak_dnl(), linearity.peak_inl(), sfdr, snr]),
+               delimiter=",", header="peak_dnl_lsb,peak_inl_lsb,sfdr_db,snr_db", comments="")
+
     report("yield_pct", good_pct)
     report("sfdr_db", np.percentile(sfdr, 1))
     report("snr_db", np.percentile(snr, 1))
