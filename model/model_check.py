@@ -5,18 +5,12 @@ with gouri_bias, the string and R_FB, the output amplifier with R_FB and its loa
 the transistors' carries come from the carries deck on the whole core, run here again.
 """
 
-import sys
-
 import numpy as np
 
 from model import blocks
 from model.hybrid import carry_steps
 from model.linearity import extract
-from model.spice import Run, SimulationError, values
-
-
-def report(name, number):
-    print(f"{name} = {number:.6g}")
+from model.spice import Run, SimulationError, command, report, values
 
 
 def main():
@@ -50,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as error:
-        print(f"model_check: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("model_check", main)

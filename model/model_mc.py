@@ -6,22 +6,16 @@ extracted array's 64 unit currents, the string's and R_FB's 32 resistor units); 
 output noise from .noise on the whole core, at codes 512 and 1023, the larger taken.
 """
 
-import sys
-
 import numpy as np
 
 from model import blocks
 from model.linearity import extract
 from model.montecarlo import yield_pct
 from model.spectrum import RECORD, sfdr_snr, tone_codes
-from model.spice import Run, SimulationError, values
+from model.spice import Run, SimulationError, command, report, values
 
 DRAWS = 1000
 SEED = 1
-
-
-def report(name, number):
-    print(f"{name} = {number:.6g}")
 
 
 def measure(run, nominal):
@@ -77,8 +71,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as error:
-        print(f"model_mc: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("model_mc", main)

@@ -10,6 +10,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -130,3 +131,16 @@ def value(lines, name):
     if len(found) != 1:
         raise SimulationError(f"{name} printed {len(found)} times, once expected")
     return found[0]
+
+
+def report(name, number):
+    print(f"{name} = {number:.6g}")
+
+
+def command(name, main):
+    """Runs a command bench's main: a failed simulation or read exits 1."""
+    try:
+        main()
+    except SimulationError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
