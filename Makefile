@@ -103,7 +103,8 @@ logic-tb:
 # The long records, outside CI: the full-code ramp at every corner, and 1000
 # mismatch draws of the extracted array at ss_cold (seeds 1 to 500 and 10001 to
 # 10500). Each worker is one signoff sim on one core, and its exit code is kept
-# in build/records/NAME.rc for the collector.
+# in build/records/NAME.rc for the collector. model/records.py then writes
+# doc/records/ramps.md and doc/records/mc1000.md, failed runs listed.
 RECORDS := benches/records.toml
 RAMP_CORNERS := tt ss_cold ss_hot ff_cold
 MC_CORNER := ss_cold
@@ -116,7 +117,9 @@ ramps: all
 	  out=build/records/ramp_full_$$corner; rm -f $$out.rc; \
 	  { signoff sim $(RECORDS) ramp_full --corner $$corner -j 1 --out $$out > $$out.log 2>&1; echo $$? > $$out.rc; } & \
 	done; wait
-	python3 benches/records/collect.py ramps $(RAMP_CORNERS)
+	python3 benches/records/collect.py ramps $(RAMP_CORNERS) 2> build/records/ramps.failed || true
+	$(MODEL_PYTHON) -m model.records ramps --commit $$(git rev-parse --short HEAD) \
+	  --command "make ramps" --failed "$$(tr '\n' ' ' < build/records/ramps.failed)"
 
 mc1000: all
 	mkdir -p build/records
@@ -124,4 +127,7 @@ mc1000: all
 	  out=build/records/cells_draw_$$seed; rm -f $$out.rc; \
 	  { signoff sim $(RECORDS) cells_draw --corner $(MC_CORNER) --samples $(MC_SAMPLES) --seed $$seed -j 1 --out $$out > $$out.log 2>&1; echo $$? > $$out.rc; } & \
 	done; wait
-	python3 benches/records/collect.py mc1000 --corner $(MC_CORNER) --samples $(MC_SAMPLES) $(MC_SEEDS)
+	python3 benches/records/collect.py mc1000 --corner $(MC_CORNER) --samples $(MC_SAMPLES) $(MC_SEEDS) \
+	  2> build/records/mc1000.failed || true
+	$(MODEL_PYTHON) -m model.records mc1000 --corner $(MC_CORNER) --commit $$(git rev-parse --short HEAD) \
+	  --command "make mc1000" --failed "$$(tr '\n' ' ' < build/records/mc1000.failed)"

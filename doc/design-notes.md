@@ -547,3 +547,55 @@ BENCH --corner CORNER` on the tree at that note) or a block's scratch deck.
     Attempt 3 doubles the gate load on PG and was run at tt only; its
     stability, power_up, noise and the other corners were not run, so it is
     not in the product.
+
+## The model, the logic's bench and flow, the long records
+
+Model figures name the command bench and corner (`signoff sim signoff/gouri.toml
+model_check --corner CORNER` on the tree at that note) or the long record.
+
+68. **The model's first block decks printed six digits.** ngspice's `echo`
+    of a vector keeps six significant digits. The string's tap voltages
+    then gave each unit's resistance to 0.1 % (units read 499.57 and
+    500.00 ohm where every unit is the same), and the current difference
+    of a cell between drains at 0.400 and 0.4147 V, about 70 pA on
+    1.96 uA, came out to 15 %, which is the whole Ro term. Fix: the
+    decks form every difference inside ngspice (one dc sweep holds both
+    drain levels) and `print` it with ten digits. The same decks first
+    tested the plot name after `op` the wrong way round and reported a
+    good operating point as failed; that test now matches the carries
+    deck's.
+69. **The amplifier deck ran VOUT into the rail at ss_hot.** The sink on
+    SUM was swept to 150 uA, which with R_FB at its high-resistance
+    corner asks for 1.8 V; VOUT stopped at 1.62 V and fell, so the
+    error curve was not a function of VOUT (model_mc, ss_hot). Fix: the
+    sweep goes to 200 uA, the model keeps it up to VOUT 1.5 V and fails
+    unless it passes 1.41 V, the top of the code range.
+70. **The INL bow of the carries bench is not the transfer's.** The
+    carries bench turns the 63 carry errors into an INL by assuming
+    uniform string steps, which gave 0.405 LSB at ss_hot (carry-target).
+    The output equation shows why that overstates it: the Ro term that
+    shortens carry j (the j - 1 cells already on lose 15 LSB of drain
+    voltage) also lengthens every string step of segment j by 1/15 of
+    that, because SUM follows the tap up again. The loss is paid back
+    inside its own segment, so the nominal transfer has a sawtooth of
+    the carry's size, not a bow. The model, with its terms from the
+    block decks, puts the nominal peak INL at 0.033 LSB at tt and
+    0.044 LSB at ss_hot, and its carries agree with the carries bench's
+    within 0.0012 and 0.0030 LSB (model_check blocks at tt and ss_hot,
+    tree of 2d580c5, against the carries of the sign-off run of c6769d0,
+    whose circuit is the same). The full-code ramps (doc/records, ramps)
+    measure the transfer itself. The carries bench's bow figure is kept
+    as printed and named for what it assumes.
+71. **The third known result misses, as the planning arithmetic said.**
+    At the matching rule's sizing (eps 2^-8, delta 2^-4), 2000 draws of
+    the output equation give an INL sigma 1.53 times larger when eps
+    doubles and 1.99 times larger when delta doubles, against the
+    specified at least 1.7 and at most 1.3 (the model's pytest). The
+    resistor term is the larger there (4348 eps^2 + 30 delta^2 = 0.066
+    + 0.117 LSB^2 by the article's Table 1). The case stays as written,
+    marked as an expected failure that fails the run if it ever passes;
+    the model is not tuned to it. The other two known results hold: with
+    k = 0 the pooled DNL sigma is 0.999 eps and the INL sigma 16.03 eps
+    (0.5 sqrt(1024) eps = 16 eps); from k/m 4/6 to 8/2 at sigmas of
+    0.02 the largest DNL sigma grows from 0.46 to 7.3 LSB and the INL
+    sigma from 1.26 to 5.17 LSB.
