@@ -4,6 +4,7 @@
 #   make logic-tb  the logic's testbenches in Verilator and Icarus
 #   make test    signoff run, whole, on each configuration in signoff/
 #   make flow    the logic through the stock OpenROAD flow, printing its figures
+#   make plots   the datasheet's plots in doc/, from their own runs in build/plots
 SHELL := /bin/bash
 NGSPICE ?= ngspice
 VLNGGEN ?= $(shell dirname $$(command -v $(NGSPICE)))/../share/ngspice/scripts/vlnggen
@@ -125,3 +126,41 @@ mc1000: all
 	  { signoff sim $(RECORDS) cells_draw --corner $(MC_CORNER) --samples $(MC_SAMPLES) --seed $$seed -j 1 --out $$out > $$out.log 2>&1; echo $$? > $$out.rc; } & \
 	done; wait
 	python3 benches/records/collect.py mc1000 --corner $(MC_CORNER) --samples $(MC_SAMPLES) $(MC_SEEDS)
+
+# The datasheet's plots: the decks of benches/plots and one model_mc sample, each
+# one signoff sim on one core in build/plots/NAME, PLOT_JOBS at once, longest first,
+# then the scripts of doc/plots write doc/*.png. The DNL/INL plot reads the ramp
+# record of make ramps and is left out while that record is missing.
+PLOTS := build/plots
+PLOT_JOBS ?= 3
+PLOT_CORNERS := tt,ss_hot
+RAMPS ?= build/records/ramps.csv
+comma := ,
+plot_runs = $(foreach corner,$(subst $(comma), ,$(PLOT_CORNERS)),$(PLOTS)/$(1)/spec/$(1)/$(corner))
+.PHONY: plots plot-runs run-model_mc run-plot_step run-plot_loop run-plot_noise
+plots: all
+	mkdir -p $(PLOTS)
+	$(MAKE) --no-print-directory -k -j $(PLOT_JOBS) plot-runs
+	$(MODEL_PYTHON) doc/plots/step.py $(call plot_runs,plot_step)
+	$(MODEL_PYTHON) doc/plots/loop_gain.py $(call plot_runs,plot_loop)
+	$(MODEL_PYTHON) doc/plots/noise.py $(PLOTS)/plot_noise/spec/plot_noise/tt
+	$(MODEL_PYTHON) doc/plots/yield_hist.py $(PLOTS)/model_mc/spec/model_mc/ss_hot_sample_1
+	@if [ -f $(RAMPS) ]; then \
+	  $(MODEL_PYTHON) doc/plots/dnl_inl.py $(RAMPS) $(RAMP_CORNERS); \
+	else \
+	  echo "doc/dnl_inl.png was not made: $(RAMPS) does not exist yet (make ramps writes it)"; \
+	fi
+
+plot-runs: run-model_mc run-plot_step run-plot_loop run-plot_noise
+run-model_mc:
+	$(call plot_run,signoff/gouri.toml,model_mc,--corner ss_hot --samples 2)
+run-plot_step:
+	$(call plot_run,$(RECORDS),plot_step,--corner $(PLOT_CORNERS))
+run-plot_loop:
+	$(call plot_run,$(RECORDS),plot_loop,--corner $(PLOT_CORNERS))
+run-plot_noise:
+	$(call plot_run,$(RECORDS),plot_noise,--corner tt)
+
+# one signoff sim in build/plots/NAME, its log beside the folder
+plot_run = signoff sim $(1) $(2) -j 1 --out $(PLOTS)/$(2) $(3) > $(PLOTS)/$(2).log 2>&1 \
+	|| { echo "$(2) failed; see $(PLOTS)/$(2).log"; exit 1; }
