@@ -67,8 +67,8 @@ clean clone of the commit named in the README's results.
    * - R10
      - the model's third known result contradicts the output equation
      - medium
-     - the case is kept as written; a miss is listed with the arithmetic
-     - the model's tests (not built yet)
+     - the case is kept as written; it misses as the arithmetic said (1.53 and 1.99 from 2000 draws) and stands as a listed miss, marked as an expected failure (design notes, 71; pending)
+     - the model's pytest, ``tests/test_model.py`` (test_rule_sizing_eps_outweighs_delta)
    * - D1
      - decoding after the register lets up to 31 cells glitch at the major carry
      - high
@@ -93,7 +93,7 @@ clean clone of the commit named in the README's results.
      - every carry is short, most at ss_hot, and bows the INL
      - high
      - cascoded NMOS mirror in the output amplifier: CMRR 84.6 to 94.5 dB at tt, ss_cold and ff_cold (carries), 76.4 dB at ss_hot (the amplifier's scratch deck of the core); the Ro and carry targets stay open (pending ro-target, carry-target)
-     - carries (step_lsb, cmrr_db, inl_bow_lsb), cells (ro_mohm); model_check (not built yet)
+     - carries (step_lsb, cmrr_db, inl_bow_lsb), cells (ro_mohm); model_check at every corner (carry_diff_lsb), whose model takes the cells' Ro from ``benches/model/array.sp`` and the amplifier's gain and CMRR from ``benches/model/amp.sp`` at the same corner; ``make ramps`` for the INL itself (design notes, 70)
    * - R13
      - ideal probe sources inside the product netlists
      - medium

@@ -80,16 +80,45 @@ per corner, and the crossings.
 ## Use
 
 On a fresh machine of the project's kind (ngspice 45, Verilator, Icarus Verilog,
-the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`):
+OpenROAD-flow-scripts under `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, and
+the sign-off command `signoff`):
 
     make sim     # every bench at the typical corner, side by side, then one table of their figures
-    make test    # signoff run, whole, on each configuration in signoff/ (what CI runs)
-    make logic-tb  # the logic's testbench in Verilator and Icarus, and the Icarus reset test
+    make test    # the model's pytest, then signoff run, whole, on each configuration in signoff/ (what CI runs)
 
-`make cosim` alone builds the logic for d_cosim (`build/cosim/gouri_cosim.so`)
-with ngspice's `vlnggen`. CI is `.ci/run`: it installs what it uses, builds
-everything from source, runs `make test`, prints `signoff/pending` and its own
-total time.
+`make all` builds the logic for d_cosim (`build/cosim/gouri_cosim.so`, with
+ngspice's `vlnggen`), the generated netlists, the drawn array and the model's
+Python environment (`build/venv`, with numpy, scipy, pytest and matplotlib at
+the versions pinned in `model/requirements.txt`, from PyPI). Other targets:
+
+| target | what it runs |
+|---|---|
+| `make logic-tb` | the logic's self-checking testbench in Verilator and Icarus, and the Icarus reset test |
+| `make flow` | the logic through the stock OpenROAD flow (sky130hd, slow and fast corners) in `build/flow` |
+| `make ramps` | full-code ramps through the logic at every corner, on the extracted array; writes `doc/records/ramps.md` |
+| `make mc1000` | 1000 mismatch draws of the extracted array at ss_cold; writes `doc/records/mc1000.md` |
+| `make plots` | the datasheet's plots, from their own runs |
+
+CI is `.ci/run`: it installs what it uses, builds everything from source, runs
+`make test`, prints `signoff/pending` and its own total time. The two long
+records take hours and run outside CI.
+
+## Model
+
+`model/` is the Python model (numpy and scipy). It solves the R-I hybrid's
+output equation with the current mismatch eps and resistor mismatch delta (the
+journal article on segmentation and matching precision of the R-I hybrid DAC,
+section 3, equation 4), plus the circuit's own terms: the output amplifier's
+input error over VOUT and common mode (its gain and CMRR), R_FB's curve, the
+cells' output resistance, and the ratios I_R / Iu and R_FB / 16 Ru. It draws
+1000 mismatch samples, extracts DNL and INL with the end-point LSB, and takes
+SFDR and SNR of a coherent 199.7 kHz tone (409 cycles in 4096 samples at
+2 MS/s, 0.5 dB below full scale) with the output noise of `.noise` added. Its
+parameters come from block decks (`benches/model/`) that the command benches
+`model_mc` and `model_check` run through the sign-off command's header and
+extracted array at the same corner; no figure is typed in. The tests in
+`tests/` check the known results of the output equation, the extractor, the
+spectrum and the block readers.
 
 ## Sign-off
 
