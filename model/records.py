@@ -1,7 +1,4 @@
-"""Writes doc/records/ramps.md and doc/records/mc1000.md from the long records' tables.
-
-python -m model.records ramps|mc1000 --commit HASH --command "..." [--failed "..."]
-"""
+"""Writes doc/records/ramps.md and doc/records/mc1000.md from the long records' tables."""
 
 import argparse
 import csv

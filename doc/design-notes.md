@@ -599,3 +599,14 @@ model_check --corner CORNER` on the tree at that note) or the long record.
     (0.5 sqrt(1024) eps = 16 eps); from k/m 4/6 to 8/2 at sigmas of
     0.02 the largest DNL sigma grows from 0.46 to 7.3 LSB and the INL
     sigma from 1.26 to 5.17 LSB.
+72. **Every whole-core operating point first tried a direct solve that
+    never converges.** The carries, offset and noise benches spend a
+    third of each operating point on ngspice's direct Newton attempt
+    before gmin stepping, which is how every point of the whole core
+    converges (note 59). With `.option noopiter` four carries points at
+    ss_hot took 31 s against 48 s in scratch copies of the carries deck
+    on a loaded machine, and VOUT agreed to 1e-11 V at each point; noise
+    at tt (612.53 and 1240.38 nV/rtHz, 368.67 and 743.20 uV) and offset
+    draws 1 and 2 at tt (span -0.474 and -6.554 LSB) repeat the sign-off
+    run of c6769d0. Fix: the three benches skip the direct attempt. The
+    model_check bench, which runs the carries deck again, gains the same.

@@ -20,7 +20,7 @@ sigmas, not a yield. By the architecture's planning arithmetic (not a project
 run) the output equation keeps only about 72 % of draws inside 0.5 LSB DNL and
 1 LSB INL at the rule's sizing, and more than 99.9 % at eps 0.30 % and delta
 1 %. GOURI is sized to eps <= 0.30 % at every corner and delta about 1 %. The
-model, which is not built yet, will recompute the trade from measured sigmas.
+model recomputes the trade from the measured sigmas (model_mc, below).
 
 delta follows from the kit's res_high_po mismatch parameters for the unit
 w = 2.85 um, l = 3.13 um. The body (385 ohm) has 0.66 % and the head (115 ohm)
@@ -104,7 +104,16 @@ left of e(63). Targets at every corner: each carry within 0.95 to 1.05 LSB,
 INL bow at most 0.3 LSB, CMRR at least 60 dB, Ro toward 250 Mohm (the row
 stays 0.5 to 1.5 LSB). The CMRR term stays near 0.001 LSB, so Ro sets the
 carries. Every carry meets its target at every corner, and the bow meets its
-target except at ss_hot, 0.405 LSB (pending, carry-target; design notes, 58).
+target except at ss_hot, 0.405 LSB (design notes, 58).
+
+That bow assumes uniform string steps, and the circuit does not have them. The
+drain step that shortens carry j also lengthens each string step of segment j,
+because SUM follows the tap back up, so the ro term is paid back inside its own
+segment and the transfer has a sawtooth of the carry's size instead of a bow
+(design notes, 70). The model, which solves the output equation with the
+measured Ro, CMRR, gain and ratio terms, agrees with the carries bench on every
+carry (model_check) and puts the nominal peak INL near 0.04 LSB; the full-code
+ramps measure the transfer itself (doc/records, ramps).
 
 ## Carry glitch
 
@@ -237,7 +246,8 @@ solves the drawn plane (56 mohm/sq, the kit's highest met3 value) with 128 uA
 fed at the centroid: the largest source difference between two cells is
 2.27 uV (18 mohm), which at gm/Id 12.8 /V is a systematic spread of 0.0029 %
 (target 0.05 %). The gm/Id of 12.8 /V is the W 2.8 unit's; the W 4.0 unit
-runs at a higher gm/Id, still far under the target. The model adds it.
+runs at a higher gm/Id, still far under the target. The model leaves it out,
+because it is about a hundredth of the random spread.
 
 ## Wire loads
 
