@@ -90,9 +90,9 @@ clean clone of the commit named in the README's results.
      - the class-AB follower's sink branch at a lower gm/I: 1642 to 1160 nV/rtHz at tt, code 1023 (design notes, 49); not met, the noise rows stand in the pending list; the slow trim loop with a counted start-up is not built
      - noise at every corner; power_up
    * - R12
-     - every carry is short, most at ss_hot, and bows the INL
+     - every carry is short, most at ss_hot, and bows the INL (by the review's arithmetic, which assumes uniform string steps)
      - high
-     - cascoded NMOS mirror in the output amplifier: CMRR 84.6 to 94.5 dB at tt, ss_cold and ff_cold (carries), 76.4 dB at ss_hot (the amplifier's scratch deck of the core); the Ro and carry targets stay open (pending ro-target, carry-target)
+     - cascoded NMOS mirror in the output amplifier: CMRR 84.6 to 94.5 dB at tt, ss_cold and ff_cold (carries), 76.4 dB at ss_hot (the amplifier's scratch deck of the core); the Ro and carry targets stay open (pending ro-target, carry-target). The bow does not reach the transfer: the Ro term is paid back inside each segment, the full-code ramps give a peak INL of at most 0.027 LSB and the model 0.044 LSB at ss_hot (design notes, 70)
      - carries (step_lsb, cmrr_db, inl_bow_lsb), cells (ro_mohm); model_check at every corner (carry_diff_lsb), whose model takes the cells' Ro from ``benches/model/array.sp`` and the amplifier's gain and CMRR from ``benches/model/amp.sp`` at the same corner; ``make ramps`` for the INL itself (design notes, 70)
    * - R13
      - ideal probe sources inside the product netlists

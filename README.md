@@ -41,41 +41,54 @@ stability bench reads a copy of the core with loop probes cut in
 
 ## Results
 
-The figures below are from the sign-off run of commit c6769d0 on 2026-12-22:
+The figures below are from the sign-off run of commit 52d86da on 2026-12-23:
 `.ci/run` on a clean clone with an empty HOME, read from its
-`build/signoff/gouri/report.json` and the benches' run logs. The current-cell
-array is the drawn one, extracted with capacitance only; the other blocks are
-schematics.
+`build/signoff/gouri/report.json` and the benches' logs. "Extracted" is the
+whole circuit with the drawn current-cell array extracted (capacitance only)
+and every other block a schematic; "model" is the Python model with its terms
+from block simulations at the same corner. The datasheet gives every figure by
+corner.
 
-| row | limit | worst (where) | other corners |
-|---|---|---|---|
-| carry_step, each of the 63 carries, codes held static | 0.5 to 1.5 LSB | 0.953 (ss_hot) | tt 0.966, ss_cold 0.976, ff_cold 0.973 |
-| ramp_linearity, 128-code ramp at tt | at most 0.25 LSB | 0.009 | |
-| settling, full-scale step to 0.5 LSB | at most 400 ns | 353.5 (ss_hot) | 168.6 at best |
-| amp_phase_margin | at least 55 deg | 63.0 (ff_cold) | up to 91.8 |
-| bias_phase_margin | at least 55 deg | 64.0 (ff_cold) | up to 89.9 |
-| power_up, code 512 | at most 50 us | 31.6 (ss_hot) | 16.9 at best (ff_cold) |
-| zero_offset, 3 sigma of 30 draws | within 10 mV | -5.91 (ss_cold) | -5.91 to 5.50 |
-| power at tt, code 512 | at most 2.0 mW | 1.390 | |
-| unit_sigma, extracted array, 4 draws a corner | at most 0.4 % | 0.336 (ss_cold, draw 2) | 0.202 at best |
-| dnl_inl_yield, model | at least 99 % | not built | |
-| sfdr, model (stretch) | at least 62 dB | not built | |
-| model_agreement | at most 0.1 LSB | not built | |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | |
-| flow_violations, flow_slack | 0 violations, slack at least 0 ns | not built | |
-| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.180 (ss_cold, 511 to 512) | tt 0.068, ss_hot 0.158, ff_cold 0.068 |
-| full_scale_span (project), 30 draws | within 20 LSB | -19.1 (ss_cold, draw 15) | -18.0 to 13.9 |
-| noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 1448 (ss_hot, code 1023): not met | 509 at best (code 512) |
-| noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 770 (ss_hot, code 1023): not met | 330 at best (code 512) |
+| row | limit | worst (where) | other corners | from |
+|---|---|---|---|---|
+| carry_step, each of the 63 carries, codes held static | 0.5 to 1.5 LSB | 0.953 (ss_hot) | tt 0.966, ss_cold 0.976, ff_cold 0.973 | extracted |
+| ramp_linearity, 128-code ramp at tt | at most 0.25 LSB | 0.009 | | extracted |
+| settling, full-scale step to 0.5 LSB | at most 400 ns | 353.5 (ss_hot) | 168.6 at best | extracted |
+| amp_phase_margin | at least 55 deg | 63.0 (ff_cold) | up to 91.8 | extracted |
+| bias_phase_margin | at least 55 deg | 64.0 (ff_cold) | up to 89.9 | extracted |
+| power_up, code 512 | at most 50 us | 31.6 (ss_hot) | 16.9 at best (ff_cold) | extracted |
+| zero_offset, 3 sigma of 30 draws | within 10 mV | -5.91 (ss_cold) | -5.91 to 5.50 | extracted |
+| power at tt, code 512 | at most 2.0 mW | 1.390 | | extracted |
+| unit_sigma, 4 draws a corner | at most 0.4 % | 0.336 (ss_cold, draw 2) | 0.202 at best | extracted array |
+| dnl_inl_yield, 1000 draws, 2 samples a corner | at least 99 % | 100 at every corner | | model |
+| sfdr (stretch), reached by 99 % of draws | at least 62 dB | 66.0 (ss_cold, sample 2) | up to 69.7 | model |
+| model_agreement, 63 carries | at most 0.1 LSB | 0.0030 (ss_hot, carry 63) | tt 0.0012, ss_cold 0.0005, ff_cold 0.0005 | model and extracted |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | | Verilator and Icarus |
+| flow_violations, flow_slack | 0 violations, slack at least 0 ns | 0, 0.653 ns (fast corner, hold) | slow corner: setup 7.857, hold 1.052 | OpenROAD flow |
+| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.180 (ss_cold, 511 to 512) | tt 0.068, ss_hot 0.158, ff_cold 0.068 | extracted |
+| full_scale_span (project), 30 draws | within 20 LSB | -19.1 (ss_cold, draw 15) | -18.0 to 13.9 | extracted |
+| noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 1448 (ss_hot, code 1023): not met | 509 at best (code 512) | extracted, .noise |
+| noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 770 (ss_hot, code 1023): not met | 330 at best (code 512) | extracted, .noise |
 
-The carries bench also prints the INL bow that the 63 carries imply: 0.405 LSB
-at ss_hot, 0.287 at tt, 0.197 at ss_cold and 0.219 at ff_cold, against the
-project's 0.3 LSB target (same run). In the same run `signoff run signoff/iarray.toml` (DRC, LVS,
-extraction, unit_sigma on the array alone, and the layout fault caught by LVS)
-ended SIGNOFF PASS, `signoff run signoff/gouri.toml` ended SIGNOFF OPEN with
-only the rows listed in `signoff/pending` open, the Miller-capacitor fault was
-caught, and `.ci/run` took 58 minutes. The error budget gives each figure
-per corner, and the crossings.
+In the same run the model's 99th-percentile peak DNL and INL were at most
+0.334 and 0.726 LSB (ss_cold, sample 2, unit sigma 0.333 %), and its SNR,
+with the `.noise` output noise, 52.0 to 53.1 dB, so the output noise, not
+linearity, sets the effective resolution. `signoff run signoff/iarray.toml`
+(DRC, LVS, extraction and unit_sigma on the array alone, and the layout fault
+caught by LVS) ended SIGNOFF PASS. `signoff run signoff/gouri.toml` ended
+SIGNOFF OPEN with only the rows listed in `signoff/pending` open, and caught its
+three planted faults (the Miller capacitor at a tenth, the string cell with
+three of its four units, the thermometer compare `>=` for `>`). `.ci/run` took
+79 minutes, against an aim of 30, with the two long records running beside it
+on the same machine: the whole core's 128 operating points of the carries
+bench, run again by model_check, set most of it.
+
+The long records run outside CI. The full-code ramps (`make ramps`) give a peak
+DNL of 0.014 LSB and a peak INL of 0.027 LSB at tt, ss_cold and ff_cold (the
+ss_hot ramp was still running when the record was written), and the
+1000 mismatch draws of the extracted array at ss_cold (`make mc1000`) a pooled
+unit sigma of 0.302 %, with one draw of the 1000 at 0.405 %
+(`doc/records/`).
 
 ## Use
 
@@ -132,6 +145,9 @@ stands, with its reason, in `signoff/pending`, which CI prints.
 
 ## Documents
 
+- `doc/datasheet.md`: the IP's reference manual, with every figure by corner and
+  its source, and the plots.
+- `doc/records/`: the records of `make ramps` and `make mc1000`.
 - `doc/error-budget.md`: the error budget (matching rule against yield, headroom,
   common mode, settling, the carry as a signed sum, offset, power, noise, rail
   resistance, wire loads, the crossings).

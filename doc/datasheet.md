@@ -1,0 +1,201 @@
+# GOURI datasheet
+
+GOURI is a 10-bit voltage-output DAC for SKY130. It writes the shaped frequency
+deviation of a sub-GHz IoT transmitter into its synthesizer's modulation port at
+up to 2 MS/s. A 16-unit res_high_po string sets the four LSBs and 63 unary
+cascoded nfet_01v8 current cells set the six MSBs (k = 4, m = 6). A two-stage
+Miller amplifier sums the two into 0.4 to 1.4 V. The unit current comes from
+the bench reference through a resistor of the string's own unit, so the two
+sub-DACs track over process and temperature. Linearity rests on matching alone,
+with no trim.
+
+    VOUT(D) = VREF - 16 LSB + D LSB,   LSB = Iu Ru = VREF / 425,   D = 16 BH + BL
+
+At VREF = 0.41565 V the LSB is 0.978 mV, VOUT(0) is 0.400 V and VOUT(1023) is
+1.4005 V.
+
+## Operation
+
+The code D[9:0] is latched on the rising edge of CLK. The decoders sit ahead of
+the register, so the 63 thermometer lines T[62:0] (T[i] = D[9:4] > i) and the
+tap select S[3:0] = D[3:0] leave flip-flops that share one edge. Each T line
+drives a make-before-break driver and a differential switch that steers its
+cell's current into the summing node or dumps it to VDD. The tap select picks
+one of the string's 16 taps through a four-level NMOS tree, and a tap filter
+(64 Ru and a MIM capacitor) brings it to the amplifier's non-inverting input.
+The on cells sink their current from the inverting node through R_FB (16 Ru),
+so VOUT is the tap voltage plus BH unit currents times R_FB. RST_N, active low
+and asynchronous, clears the register to code 0.
+
+The output settles within 0.5 LSB of its static level less than 400 ns after
+the clock edge for a full-scale step, so a new code can follow every 500 ns.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.71 to 1.89 V | analog and logic supply |
+| VSS | supply | 0 V | ground |
+| VREF | input | 0.41565 V nominal | bench reference; sets the LSB (VREF / 425) and VOUT(0) |
+| IBIAS | input | 10 uA into the pin | bench bias current for the amplifiers |
+| D[9:0] | input | CMOS, VDD | code, latched on the rising edge of CLK |
+| CLK | input | CMOS, VDD | sample clock, up to 2 MHz |
+| RST_N | input | CMOS, VDD | asynchronous reset to code 0, active low |
+| VOUT | output | 0.4 to 1.4 V | into 10 kohm and 10 pF |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.71 | 1.80 | 1.89 | V |
+| temperature | -40 | 27 | 85 | C |
+| VREF | | 0.41565 | | V |
+| IBIAS | | 10 | | uA |
+| sample rate | | | 2 | MS/s |
+| load | | 10 kohm, 10 pF | | |
+
+## Electrical characteristics
+
+Over the four corners of the specification: tt (1.80 V, 27 C), ss_cold (1.71 V,
+-40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C), slow corners with
+resistors and capacitors high and the fast one low. Typical is tt. The source
+column says what the figure comes from: "extracted" is the whole circuit in
+ngspice with the drawn current-cell array extracted (capacitance only) and every
+other block a schematic with junction areas and estimated wire loads; "model"
+is the Python model with its parameters from block simulations at the same
+corner; "record" is a long run outside CI. Runs are named below the table.
+
+| parameter | conditions | min | typ | max | unit | source (bench) |
+|---|---|---|---|---|---|---|
+| resolution | | | 10 | | bit | |
+| LSB | from codes 0 and 1023 | 0.9772 | 0.9779 | 0.9782 | mV | extracted (carries) |
+| VOUT at code 0 | | 0.40002 | 0.40004 | 0.40006 | V | extracted (carries) |
+| VOUT at code 1023 | | 1.3998 | 1.4004 | 1.4007 | V | extracted (carries) |
+| carry step, 16j - 1 to 16j | each of 63, codes held static | 0.953 | 0.966 to 1.001 | 1.002 | LSB | extracted (carries) |
+| peak DNL, full-code ramp | every code at 2 MS/s, read 490 ns after the edge | 0.012 | 0.014 | 0.014 | LSB | record (ramps) |
+| peak INL, full-code ramp | end-point LSB | 0.018 | 0.027 | 0.027 | LSB | record (ramps) |
+| peak INL, nominal transfer | the output equation with the corner's measured terms | 0.023 | 0.033 | 0.044 | LSB | model (model_check) |
+| ramp deviation, 128 codes | codes 456 to 583, tt | | 0.009 | | LSB | extracted (ramp) |
+| peak DNL, 99 % of draws | 1000 draws, sigmas of one extracted sample | 0.255 | 0.256 to 0.289 | 0.334 | LSB | model (model_mc) |
+| peak INL, 99 % of draws | as above | 0.481 | 0.513 to 0.607 | 0.726 | LSB | model (model_mc) |
+| DNL/INL yield | peak DNL at most 0.5, peak INL at most 1 LSB | 100 | 100 | 100 | % | model (model_mc) |
+| SFDR, 99 % of draws | 199.7 kHz, 0.5 dB below full scale, 2 MS/s | 66.0 | 67.6 to 69.1 | 69.7 | dB | model (model_mc) |
+| SNR, 99 % of draws | as above, `.noise` output noise added | 51.98 | 52.25 to 52.32 | 53.13 | dB | model (model_mc) |
+| model against transistors | largest difference of the 63 carries | 0.0005 | 0.0012 | 0.0030 | LSB | model (model_check) |
+| settling to 0.5 LSB, rising | full-scale step from the clock edge | 269.2 | 313.0 | 353.5 | ns | extracted (settle) |
+| settling to 0.5 LSB, falling | as above | 168.6 | 209.5 | 209.5 | ns | extracted (settle) |
+| carry glitch, 511 to 512 and back | mean error over the 500 ns after the edge | 0.068 | 0.068 | 0.180 | LSB | extracted (glitch) |
+| output amplifier phase margin | codes 0, 512, 1023 | 63.0 | 72.3 | 91.8 | deg | extracted (stability) |
+| output amplifier unity-gain frequency | code 1023 | 8.71 | 11.20 | 14.68 | MHz | extracted (stability) |
+| output amplifier open-loop gain | code 1023 | 85.3 | 90.1 | 94.5 | dB | extracted (stability) |
+| output amplifier CMRR | least over the 63 carries | 76.5 | 84.6 | 94.5 | dB | extracted (carries) |
+| V-to-I loop phase margin | | 64.0 | 72.9 | 81.3 | deg | extracted (stability) |
+| power-up | supply ramped from 0 V in 1 us, code 512, to within 1 LSB | 16.9 | 23.4 | 31.6 | us | extracted (power_up) |
+| zero-code offset, 3 sigma | 30 mismatch draws a corner | -5.91 | -5.87 to 5.41 | 5.50 | mV | extracted (offset) |
+| full-scale span error | VOUT(1023) - VOUT(0) - 1023 VREF / 425, 30 draws a corner | -19.1 | -18.0 to 10.5 | 13.9 | LSB | extracted (offset) |
+| power | code 512 | | 1.390 | | mW | extracted (power) |
+| unit-current sigma | 64 cells, 4 draws a corner | 0.202 | 0.217 to 0.276 | 0.336 | % | extracted array (cells) |
+| unit-current sigma | 1000 draws at ss_cold | 0.217 | 0.301 (median) | 0.405 | % | record (mc1000) |
+| resistor-unit sigma | the string's and R_FB's 32 units, one draw | 0.901 | 0.925 to 0.960 | 0.981 | % | model's block (model_mc) |
+| cell output resistance | drain at 0.400 V, least of 4 draws | 176 | 210 | 334 | Mohm | extracted array (cells) |
+| output noise density, 100 kHz | code 512 | 509 | 613 | 715 | nV/rtHz | extracted (noise) |
+| output noise density, 100 kHz | code 1023 | 1031 | 1240 | 1448 | nV/rtHz | extracted (noise) |
+| output noise, 1 kHz to 1 MHz | code 512 | 330 | 369 | 383 | uV rms | extracted (noise) |
+| output noise, 1 kHz to 1 MHz | code 1023 | 666 | 743 | 770 | uV rms | extracted (noise) |
+
+The full-code ramps cover tt, ss_cold and ff_cold; the ss_hot ramp was still
+running when its record was written, and the model's nominal transfer stands
+for it there (0.044 LSB).
+
+Runs:
+
+- Every "extracted" and "model" figure is from the sign-off run of commit
+  52d86da: `.ci/run` on a clean clone with an empty HOME on 2026-12-23, which runs
+  `signoff run signoff/gouri.toml`; the bench is named in the table.
+- Records: `make ramps` and `make mc1000` on commit fddad68 (the same circuit),
+  written up in the records of the full-code ramps and of the mismatch sweep.
+- Plots: `make plots` on commit 0d55203 (the same circuit); the full-code DNL
+  and INL plot from the ramps record.
+
+Noise is a small-signal estimate from `.noise` with the drives held static,
+because ngspice has no periodic noise analysis and its devices are silent in a
+transient.
+
+## Logic
+
+| output | function | after reset |
+|---|---|---|
+| T[62:0] | T[i] = (D[9:4] > i), registered | all 0 |
+| S[3:0] | D[3:0], registered | 0 |
+
+| figure | value | run |
+|---|---|---|
+| testbench failures, Verilator and Icarus | 0 of 44631 checks each | logic_tb |
+| unknown outputs after reset, Icarus | 0 | logic_tb |
+| routing, antenna, slew, capacitance and fanout violations | 0 | logic_flow |
+| setup slack, slow corner (ss, 100 C, 1.60 V) | 7.857 ns | logic_flow |
+| hold slack, slow corner | 1.052 ns | logic_flow |
+| setup slack, fast corner (ff, -40 C, 1.95 V) | 9.245 ns | logic_flow |
+| hold slack, fast corner | 0.653 ns | logic_flow |
+
+The register closes at a 500 ns clock through the kit's stock OpenROAD flow on
+sky130hd (`flow/`), timed at both corners with a 5 % derate. Inputs are given
+300 ns after the clock edge and the outputs 10 ns to reach the switch drivers.
+The figures are from the sign-off run above; the per-corner slacks are the flow's
+own report of that run.
+
+## Plots
+
+![DNL and INL](dnl_inl.png)
+
+DNL and INL of the full-code ramps at tt, ss_cold and ff_cold, end-point LSB
+(`make ramps`, plotted by `make plots`). The carries are up to 0.014 LSB short,
+and the string steps of each segment are long by the same amount, so the INL is
+a sawtooth of the carry's size and not a bow.
+
+![full-scale step](step.png)
+
+The full-scale step at tt and ss_hot, rising and falling, with the 0.5 LSB band
+about the final level (plot_step in benches/records.toml, `make plots`).
+
+![loop gain](loop_gain.png)
+
+Loop gain and phase of the output amplifier at code 512 and of the V-to-I loop
+at code 1023, at tt and ss_hot (plot_loop, `make plots`).
+
+![output noise](noise.png)
+
+Output noise density at codes 512 and 1023, tt (plot_noise, `make plots`).
+
+![model yield](yield.png)
+
+Peak DNL and INL of the model's 1000 draws at ss_hot, one mismatch sample of the
+extracted array, with the 0.5 and 1 LSB limits (model_mc, `make plots`).
+
+![drawn current-cell array](gouri_iarray.png)
+
+The drawn current-cell array, gouri_iarray (`make layout-png`).
+
+## Limitations
+
+Every row of the specification is met at every corner. The project's own rows
+and targets that are not met stand in the pending list with their best figures:
+
+- Output noise. At code 1023 the density at 100 kHz is 1031 to 1448 nV/rtHz
+  and the noise over 1 kHz to 1 MHz 666 to 770 uV rms, against 150 nV/rtHz and
+  LSB / sqrt(12) (282 uV). Noise on VB_SRC reaches VOUT with a gain of about 10
+  (63 gm_cell R_FB), so the model's SNR is 52 to 53 dB and the output noise,
+  not linearity, sets the effective resolution near 8.4 bits. The fix, a slow
+  trim loop with a counted fast start-up in the logic, is not built.
+- Full-scale span. One mismatch draw of 30 gives -19.1 LSB at ss_cold, inside
+  the 20 LSB row and outside the 15 LSB target.
+- The crossing of fast transistors at 1.71 V and 85 C with resistors and
+  capacitors low: power-up takes 73.8 us there, with the end level 10.4 LSB
+  low, against the 50 us row (run once outside CI).
+- Unit-current sigma. The 0.30 % design target is missed in some draws (0.336 %
+  at ss_cold in the sign-off run, a median of 0.301 % over 1000 draws), and one
+  draw of 1000 at ss_cold reaches 0.405 %, over the 0.4 % row that the sign-off
+  run's four draws a corner meet.
+- Cell output resistance. 176 Mohm at ss_hot against the 250 Mohm target. Its
+  effect on the transfer is paid back inside each 16-code segment, so it shows
+  as the short carries above and not as an INL bow.
