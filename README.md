@@ -79,7 +79,7 @@ caught by LVS) ended SIGNOFF PASS. `signoff run signoff/gouri.toml` ended
 SIGNOFF OPEN with only the rows listed in `signoff/pending` open, and caught its
 three planted faults (the Miller capacitor at a tenth, the string cell with
 three of its four units, the thermometer compare `>=` for `>`). `.ci/run` took
-79 minutes, against an aim of 30, with the two long records running beside it
+79 minutes, against an aim of 30, with the full-code ramps running beside it
 on the same machine: the whole core's 128 operating points of the carries
 bench, run again by model_check, set most of it.
 
