@@ -583,9 +583,9 @@ model_check --corner CORNER` on the tree at that note) or the long record.
     0.044 LSB at ss_hot, and its carries agree with the carries bench's
     within 0.0012 and 0.0030 LSB (model_check blocks at tt and ss_hot,
     tree of 2d580c5, against the carries of the sign-off run of c6769d0,
-    whose circuit is the same). The full-code ramps (doc/records, ramps)
-    measure the transfer itself. The carries bench's bow figure is kept
-    as printed and named for what it assumes.
+    whose circuit is the same). The full-code ramps measure the
+    transfer itself (the record of the full-code ramps). The carries
+    bench's bow figure is kept as printed and named for what it assumes.
 71. **The third known result misses, as the planning arithmetic said.**
     At the matching rule's sizing (eps 2^-8, delta 2^-4), 2000 draws of
     the output equation give an INL sigma 1.53 times larger when eps

@@ -113,7 +113,7 @@ segment and the transfer has a sawtooth of the carry's size instead of a bow
 (design notes, 70). The model, which solves the output equation with the
 measured Ro, CMRR, gain and ratio terms, agrees with the carries bench on every
 carry (model_check) and puts the nominal peak INL near 0.04 LSB; the full-code
-ramps measure the transfer itself (doc/records, ramps).
+ramps measure the transfer itself (the record of the full-code ramps).
 
 ## Carry glitch
 
