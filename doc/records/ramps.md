@@ -3,7 +3,7 @@
 
 Command: `make ramps`, on commit fddad68.
 
-Failed runs: ss_hot still running when this record was written (started 02:06 UTC).
+Failed runs: a restart of the machine cut off the first run's ss_hot after more than 3 h and lost the levels of its other three corners; in the second run, make ramps' four signoff sim lines started one by one at 05:12 UTC on 2026-12-23, tt, ss_cold and ff_cold finished in 2.0 to 2.6 h with the first run's figures, and ss_hot was still running after 3 h 25 min when this record was written.
 
 Every code from 0 to 1023 in turn through the logic at 2 MS/s, on the extracted array, VOUT read 490 ns after each clock edge. DNL and INL use the end-point LSB.
 
