@@ -92,7 +92,7 @@ clean clone of the commit named in the README's results.
    * - R12
      - every carry is short, most at ss_hot, and bows the INL (by the review's arithmetic, which assumes uniform string steps)
      - high
-     - cascoded NMOS mirror in the output amplifier: CMRR 84.6 to 94.5 dB at tt, ss_cold and ff_cold (carries), 76.4 dB at ss_hot (the amplifier's scratch deck of the core); the Ro and carry targets stay open (pending ro-target, carry-target). The bow does not reach the transfer: the Ro term is paid back inside each segment, the full-code ramps give a peak INL of at most 0.027 LSB and the model 0.044 LSB at ss_hot (design notes, 70)
+     - cascoded NMOS mirror in the output amplifier: CMRR 84.6 to 94.5 dB at tt, ss_cold and ff_cold (carries), 76.4 dB at ss_hot (the amplifier's scratch deck of the core); the Ro target stays open (pending ro-target). The carry target is met by the transfer: every carry is within 0.95 to 1.05 LSB, and the bow that the carries bench prints (0.405 LSB at ss_hot, assuming uniform string steps) does not reach the transfer, because the Ro term is paid back inside each segment; the full-code ramps give a peak INL of at most 0.036 LSB (ss_hot) and the model 0.044 LSB at ss_hot (design notes, 70 and 73)
      - carries (step_lsb, cmrr_db, inl_bow_lsb), cells (ro_mohm); model_check at every corner (carry_diff_lsb), whose model takes the cells' Ro from ``benches/model/array.sp`` and the amplifier's gain and CMRR from ``benches/model/amp.sp`` at the same corner; ``make ramps`` for the INL itself (design notes, 70)
    * - R13
      - ideal probe sources inside the product netlists

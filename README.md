@@ -84,9 +84,8 @@ on the same machine: the whole core's 128 operating points of the carries
 bench, run again by model_check, set most of it.
 
 The long records run outside CI. The full-code ramps (`make ramps`) give a peak
-DNL of 0.014 LSB and a peak INL of 0.027 LSB at tt, ss_cold and ff_cold (the
-ss_hot ramp was still running when the record was written), and the
-1000 mismatch draws of the extracted array at ss_cold (`make mc1000`) a pooled
+DNL of at most 0.019 LSB and a peak INL of at most 0.036 LSB, both at ss_hot,
+and the 1000 mismatch draws of the extracted array at ss_cold (`make mc1000`) a pooled
 unit sigma of 0.302 %, with one draw of the 1000 at 0.405 % (the records of the
 full-code ramps and of the mismatch sweep).
 

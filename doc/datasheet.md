@@ -72,8 +72,8 @@ corner; "record" is a long run outside CI. Runs are named below the table.
 | VOUT at code 0 | | 0.40002 | 0.40004 | 0.40006 | V | extracted (carries) |
 | VOUT at code 1023 | | 1.3998 | 1.4004 | 1.4007 | V | extracted (carries) |
 | carry step, 16j - 1 to 16j | each of 63, codes held static | 0.953 | 0.966 to 1.001 | 1.002 | LSB | extracted (carries) |
-| peak DNL, full-code ramp | every code at 2 MS/s, read 490 ns after the edge | 0.012 | 0.014 | 0.014 | LSB | record (ramps) |
-| peak INL, full-code ramp | end-point LSB | 0.018 | 0.027 | 0.027 | LSB | record (ramps) |
+| peak DNL, full-code ramp | every code at 2 MS/s, read 490 ns after the edge | 0.012 | 0.014 | 0.019 | LSB | record (ramps) |
+| peak INL, full-code ramp | end-point LSB | 0.018 | 0.027 | 0.036 | LSB | record (ramps) |
 | peak INL, nominal transfer | the output equation with the corner's measured terms | 0.023 | 0.033 | 0.044 | LSB | model (model_check) |
 | ramp deviation, 128 codes | codes 456 to 583, tt | | 0.009 | | LSB | extracted (ramp) |
 | peak DNL, 99 % of draws | 1000 draws, sigmas of one extracted sample | 0.255 | 0.256 to 0.289 | 0.334 | LSB | model (model_mc) |
@@ -103,9 +103,8 @@ corner; "record" is a long run outside CI. Runs are named below the table.
 | output noise, 1 kHz to 1 MHz | code 512 | 330 | 369 | 383 | uV rms | extracted (noise) |
 | output noise, 1 kHz to 1 MHz | code 1023 | 666 | 743 | 770 | uV rms | extracted (noise) |
 
-The full-code ramps cover tt, ss_cold and ff_cold; the ss_hot ramp was still
-running when its record was written, and the model's nominal transfer stands
-for it there (0.044 LSB).
+The full-code ramps cover all four corners; ss_hot is the largest, with a peak
+INL of 0.036 LSB against the model's nominal 0.044 LSB there.
 
 Runs:
 
@@ -148,8 +147,8 @@ own report of that run.
 
 ![DNL and INL](dnl_inl.png)
 
-DNL and INL of the full-code ramps at tt, ss_cold and ff_cold, end-point LSB
-(`make ramps`, plotted by `make plots`). The carries are up to 0.014 LSB short,
+DNL and INL of the full-code ramps at tt, ss_cold, ss_hot and ff_cold, end-point
+LSB (`make ramps`, plotted by `make plots`). The carries are up to 0.019 LSB short,
 and the string steps of each segment are long by the same amount, so the INL is
 a sawtooth of the carry's size and not a bow.
 

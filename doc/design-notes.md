@@ -610,3 +610,14 @@ model_check --corner CORNER` on the tree at that note) or the long record.
     draws 1 and 2 at tt (span -0.474 and -6.554 LSB) repeat the sign-off
     run of c6769d0. Fix: the three benches skip the direct attempt. The
     model_check bench, which runs the carries deck again, gains the same.
+73. **The carry target closes on the ss_hot ramp.** The full-code ramp
+    at ss_hot (make ramps, commit fddad68, second run; the first was
+    cut off by a restart of the machine) gives a peak DNL of -0.019 LSB
+    at code 864 and a peak INL of -0.036 LSB at code 1010, against the
+    model's nominal 0.044 LSB there; tt, ss_cold and ff_cold give at
+    most 0.027 LSB (the record of the full-code ramps). With every
+    carry within 0.95 to 1.05 LSB (carries, sign-off run of 52d86da),
+    the carry target's two parts hold at every corner in the transfer,
+    and carry-target leaves the pending list. The carries bench's bow
+    of 0.405 LSB at ss_hot stays printed as that bench's figure, which
+    assumes uniform string steps (note 70).

@@ -113,7 +113,10 @@ segment and the transfer has a sawtooth of the carry's size instead of a bow
 (design notes, 70). The model, which solves the output equation with the
 measured Ro, CMRR, gain and ratio terms, agrees with the carries bench on every
 carry (model_check) and puts the nominal peak INL near 0.04 LSB; the full-code
-ramps measure the transfer itself (the record of the full-code ramps).
+ramps measure the transfer itself, with a peak INL of 0.036 LSB at ss_hot and
+at most 0.027 LSB at the other corners (the record of the full-code ramps). So
+the target's nominal INL of at most 0.3 LSB holds at every corner in the
+transfer (design notes, 73).
 
 ## Carry glitch
 

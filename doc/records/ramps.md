@@ -3,7 +3,7 @@
 
 Command: `make ramps`, on commit fddad68.
 
-Failed runs: a restart of the machine cut off the first run's ss_hot after more than 3 h and lost the levels of its other three corners; in the second run, make ramps' four signoff sim lines started one by one at 05:12 UTC on 2026-12-23, tt, ss_cold and ff_cold finished in 2.0 to 2.6 h with the first run's figures, and ss_hot was still running after 3 h 25 min when this record was written.
+Failed runs: a restart of the machine cut off the first run's ss_hot after more than 3 h and lost the levels of its other three corners; the second run, make ramps' four signoff sim lines started one by one at 05:12 UTC on 2026-12-23, gave tt, ss_cold and ff_cold again with the first run's figures in 2.0 to 2.6 h, and ss_hot in 3.5 h.
 
 Every code from 0 to 1023 in turn through the logic at 2 MS/s, on the extracted array, VOUT read 490 ns after each clock edge. DNL and INL use the end-point LSB.
 
@@ -11,6 +11,5 @@ Every code from 0 to 1023 in turn through the logic at 2 MS/s, on the extracted 
 |---|---|---|---|---|---|
 | tt | 0.9779 | -0.014 | 752 | -0.027 | 1010 |
 | ss_cold | 0.9781 | -0.012 | 977 | -0.018 | 1010 |
+| ss_hot | 0.9772 | -0.019 | 864 | -0.036 | 1010 |
 | ff_cold | 0.9782 | -0.012 | 896 | -0.020 | 994 |
-
-No ramp at ss_hot.
