@@ -9,9 +9,10 @@ Vcode CODE 0 0
 Vclk CLK 0 0
 Vrst RST_N 0 0
 Vstatic STATIC 0 {vdd}
-* the whole core never converges by a direct newton solve (design notes, 59), so
-* each operating point goes straight to gmin stepping: the same point, a third sooner
-.option noopiter
+* a cold direct newton solve of the whole core fails (design notes, 74), so each point
+* is seeded with the previous point's solution and only the first takes gmin stepping
+.include benches/common/seed.inc
+.option klu
 .control
 set num_threads=1
 
@@ -54,12 +55,22 @@ repeat 128
       let t = (v(xcore.sum) - v(xcore.c0)) * 1000
       echo "switch_drop_mv = $&t"
     end
+    * next point's seeds
+    set index = 0
+    foreach node $seed_nodes
+      let t = v($node)
+      alterparam seed$index = $&t
+      let next = $index + 1
+      set index = "$&next"
+    end
+
     * copied plot to plot: a printed value keeps only six digits
     setplot const
     let vout_v[$k] = {$point}.point_vout
     let error_v[$k] = {$point}.point_error
     let common_v[$k] = {$point}.point_common
     destroy all
+    reset
   end
   let kn = $k + 1
   set k = "$&kn"
