@@ -10,9 +10,11 @@ Vclk CLK 0 0
 Vrst RST_N 0 0
 Vstatic STATIC 0 {vdd}
 * a cold direct newton solve of the whole core fails (design notes, 74), so each point
-* is seeded with the previous point's solution and only the first takes gmin stepping
+* is seeded with the previous point's solution and only the first takes gmin stepping.
+* A seeded point stops short on its seed's side by up to the tolerance, which moved
+* every step by 0.006 lsb at the default reltol, hence 1e-6.
 .include benches/common/seed.inc
-.option klu
+.option klu reltol=1e-6
 .control
 set num_threads=1
 

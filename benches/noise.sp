@@ -9,8 +9,8 @@ Vcode CODE 0 0
 Vclk CLK 0 0
 Vrst RST_N 0 0
 Vstatic STATIC 0 {vdd}
-* the whole core never converges by a direct newton solve (design notes, 59), so
-* each operating point goes straight to gmin stepping: the same point, a third sooner
+* a cold direct newton solve of the whole core fails (design notes, 74), so each
+* operating point goes straight to gmin stepping
 .option noopiter
 .control
 set num_threads=1

@@ -9,6 +9,7 @@ Vclk CLK 0 PULSE(0 {vdd} {t0} 50p 50p {tclk/2} {tclk})
 Vrst RST_N 0 PWL(0 0 200n 0 210n {vdd})
 Vstatic STATIC 0 0
 Vcode CODE 0 512
+.option klu
 .control
 set num_threads=1
 save vout vdd vref i(vdd) i(vref)

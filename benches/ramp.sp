@@ -6,7 +6,7 @@ GOURI ramp: 128 codes across eight carries, through the logic, at 2 MS/s
 .include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 .param t0=1u tclk=500n c0=456 nwarm=8
-.option reltol=1e-4
+.option reltol=1e-4 klu
 * the code for edge k is set half a period ahead: c0 for the first nwarm edges,
 * then c0 + k - nwarm
 Vclk CLK 0 PULSE(0 {vdd} {t0} 50p 50p {tclk/2} {tclk})

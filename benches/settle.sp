@@ -13,6 +13,7 @@ Vstatic STATIC 0 {vdd}
 * static code plus sequence
 Vcode_dc CODE cseq dc 1023
 Vcode_seq cseq 0 PWL(0 0 3.75u 0 3.7501u 1023 7.75u 1023 7.7501u 0)
+.option klu
 .control
 set num_threads=1
 save vout xcore.vb_src

@@ -13,6 +13,7 @@ Vrst RST_N 0 PWL(0 0 200n 0 210n {vdd})
 Vstatic STATIC 0 {vdd}
 Vcode_dc CODE cseq dc 1023
 Vcode_seq cseq 0 PWL(0 0 3.75u 0 3.7501u 1023 7.75u 1023 7.7501u 0)
+.option klu
 .control
 set num_threads=1
 set numdgt=10

@@ -6,7 +6,7 @@ GOURI full ramp: every code from 0 to 1023, through the logic, at 2 MS/s
 .include spice/gouri_core.spice
 Vdd VDD 0 {vdd}
 .param t0=1u tclk=500n nwarm=8
-.option reltol=1e-4
+.option reltol=1e-4 klu
 * code 0 for the first nwarm edges, then code k - nwarm at edge k
 Vclk CLK 0 PULSE(0 {vdd} {t0} 50p 50p {tclk/2} {tclk})
 Vrst RST_N 0 PWL(0 0 200n 0 210n {vdd})

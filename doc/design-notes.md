@@ -621,3 +621,37 @@ model_check --corner CORNER` on the tree at that note) or the long record.
     and carry-target leaves the pending list. The carries bench's bow
     of 0.405 LSB at ss_hot stays printed as that bench's figure, which
     assumes uniform string steps (note 70).
+
+## Operating points and the bias at the crossings
+
+74. **Two loops stall the whole core's direct solve.** Each block was
+    replaced in turn by an ideal stand-in in scratch copies of the offset
+    deck at tt, code 512 (tree of c1e5694, the sign-off run's .spiceinit).
+    With gouri_drv, gouri_amp or gouri_bias alone made ideal the direct
+    Newton solve still failed. With the amplifier and the bias both ideal
+    it converged, with the real drivers. Inside gouri_bias, holding
+    VB_SRC or G2 with an ideal source made it converge, and holding PG or
+    VB_CAS did not. Removing the start-up boost, the D clamp or the O1
+    floor clamp changed nothing. So the VB_SRC trim loop and the output
+    amplifier's loop each stall Newton. Neither has two solutions: a
+    nodeset of the corner's own solution on the loops' nodes makes every
+    point solve directly. The same nodeset taken from tt failed at
+    ss_cold, a rounded set failed at every corner, and a dc sweep that
+    starts each point from the last one still fell back to gmin stepping
+    (KLU, `itl2=400`). Fix: the carries bench keeps its nodesets in
+    parameters, writes each point's solution on 30 loop nodes into them
+    and resets the circuit, so each point starts from its neighbour's
+    held solution. At tt the 128 points then need no gmin stepping. At
+    the default reltol every step came out 0.0055 to 0.0089 LSB short,
+    because a seeded point stops within the tolerance on its seed's side;
+    with `reltol=1e-6` the seeded and the gmin-stepped points agree to
+    nine digits, and the 63 steps match the old deck's to 1e-6 LSB. The
+    bench then took 3.9 min against 20.0 (carries, tt, the old and new
+    decks on the same tree). At ss_cold, 10 such points took one gmin stepping for the
+    first point and one for the jump from code 48 to 1007. One point with
+    gmin stepping took about 6 s with KLU and 10 s with the default
+    solver, a seeded point about 1.3 s with its reset. Every bench
+    without `.noise` now uses KLU (power at tt: 67 s against 92 s, the
+    same figures). The trim loop leaves in the bias's second version; the
+    cause inside it (the class-AB follower's weak-inversion pair is the
+    likely part) was not traced further.
