@@ -27,8 +27,10 @@ XPB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPT1_0 TV VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPT1_1 TV VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 * lvt pair in weak inversion, 111 um^2 a device because its offset moves the full scale
-XV1A OVA VREF TV TV sky130_fd_pr__pfet_01v8_lvt w=74 l=1.5 nf=2 ad=10.73 as=21.46 pd=74.58 ps=149.16
-XV1B OV RB TV TV sky130_fd_pr__pfet_01v8_lvt w=74 l=1.5 nf=2 ad=10.73 as=21.46 pd=74.58 ps=149.16
+* bulk on vdd: hot lvt thresholds fall to 0.26 v, and with the bulk on tv the pair's
+* drains sat 8 mv under tv, in triode. the body effect lifts tv by 0.09 to 0.17 v.
+XV1A OVA VREF TV VDD sky130_fd_pr__pfet_01v8_lvt w=74 l=1.5 nf=2 ad=10.73 as=21.46 pd=74.58 ps=149.16
+XV1B OV RB TV VDD sky130_fd_pr__pfet_01v8_lvt w=74 l=1.5 nf=2 ad=10.73 as=21.46 pd=74.58 ps=149.16
 * long load with low gm, so its noise stays under the pair's
 XV2A OVA OVA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16
 XV2B OV OVA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16
