@@ -63,9 +63,10 @@ XSN START NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8
 XBT BOOST VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4
 * lvt for its gate drive over tv at ss_cold
 XBS BOOST START TV VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
-* 24 pf miller capacitor, nulling resistor near 1/gm of the second stage
+* 24 pf miller capacitor, nulling resistor about 1.5/gm of the second stage
 * res_high_po, because ngspice drops res_xhigh_po's temperature coefficient
-XRC PG PGC VSS sky130_fd_pr__res_high_po w=0.35 l=29.15
+* at 1/gm, res low left a right-half-plane zero and 51 deg; the zero now leads
+XRC PG PGC VSS sky130_fd_pr__res_high_po w=0.35 l=43
 XCC PGC OV sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 
 * pmos mirror on pg
