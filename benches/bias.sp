@@ -8,8 +8,8 @@ Vcode CODE 0 512
 Vclk CLK 0 0
 Vrst RST_N 0 0
 Vstatic STATIC 0 {vdd}
-* the whole core never converges by a direct newton solve (design notes, 59)
-.option noopiter
+* a cold direct newton solve of the whole core fails (design notes, 74)
+.option noopiter klu
 .control
 set num_threads=1
 set prev = "$curplot"

@@ -4,7 +4,8 @@ GOURI design review
 Each failing case found by the reviews of the architecture, with its severity,
 the fix or the reason for none, and the test or run that covers it. R1 to R10
 come from the review of the first architecture, D1 to D3 from the review of its
-second version, R11 to R21 from the review of the first whole-circuit run.
+second version, R11 to R21 from the review of the first whole-circuit run, R22
+to R30 from the review after every row of the specification was met.
 Severity is high where a row of the specification would fail, medium where a
 budget or target would, and low where only the evidence was missing.
 "Sign-off run" is ``signoff run signoff/gouri.toml`` made by ``.ci/run`` on a
@@ -139,3 +140,48 @@ clean clone of the commit named in the README's results.
      - medium
      - estimated capacitance on the core's long nets with the route assumed; the array is extracted
      - stability, settle and glitch at every corner
+   * - R22
+     - at ff, 1.71 V, 85 C with res and cap low the span is 19 LSB short in steady state: R_bias 3.3 mV under VREF and the VB_SRC trim at the end of its range
+     - high
+     - the V-to-I is mended (R29); the trim's range is not, and is replaced by the bias's second version with one integrating loop (open: power_up_ff_hot_low and span_ff_hot_low on the pending list while they miss)
+     - bias at every corner (rbias_err_mv, o1_low_margin_mv, o1_high_margin_mv); power_up_ff_hot_low and span_ff_hot_low (project rows at the crossing); ``benches/crossings.toml`` for the other crossings
+   * - R23
+     - output noise of 770 uV rms at ss_hot, code 1023, an 8.4-bit DAC in noise
+     - medium
+     - open: the bias's second version filters the reference chain inside one integrating loop and budgets what follows it; the noise rows stay on the pending list
+     - noise at codes 512 and 1023, every corner
+   * - R24
+     - the period-averaged output of a near-full-scale tone has a second harmonic at -59 dBc, because rising steps drive the cells into triode and falling ones do not
+     - medium
+     - open: the output amplifier's second version and the model's dynamic term
+     - none yet; a transistor sine record and settle's SUM excursion are planned with the amplifier
+   * - R25
+     - no whole-core operating point converges by a direct solve, so the carries bench set 50 to 62 minutes of CI
+     - low
+     - the VB_SRC trim loop and the output amplifier's loop each stall Newton (design notes, 74); the carries bench seeds each point with its neighbour's solution through nodesets and solves with KLU at reltol 1e-6, and every bench without ``.noise`` uses KLU
+     - carries (3.9 min at tt against 20.0, the same steps to 1e-6 LSB); ``.ci/run`` prints each bench's wall time
+   * - R26
+     - a 5 kHz loop that integrates straight onto the follower's gate needs nanofarads
+     - high
+     - open: the bias's second version attenuates ahead of its integrating capacitor, with a switched transconductance for the fast mode
+     - none yet (stability in both modes and power_up with the second bias)
+   * - R27
+     - noise entering after the integrator, such as the class-AB follower's other bias, is not filtered
+     - medium
+     - open: the bias's second version budgets VB_SRC's noise by source
+     - none yet (noise with .noise contributions by device)
+   * - R28
+     - holding SUM within 50 mV by the amplifier alone needs 130 to 156 MHz and about 1.1 mW
+     - medium
+     - open: the output amplifier's second version keeps the cascodes saturated by other means, or the model carries the triode
+     - none yet (settle with SUM's excursion and the cascodes' Vds)
+   * - R29
+     - the V-to-I holds R_bias 3.3 mV low at the crossing and creeps for tens of us; the start-up boost senses NU, which leaves with the class-AB sink branch
+     - high
+     - the V-to-I pair's bulk moves to VDD, so it stays saturated when hot, and its nulling resistor grows to 43 um, so the loop's zero leads at every res corner: RB within 0.05 mV of VREF at every corner and crossing, power_up 16.5 us at the crossing against 73.8 (design notes, 75); the boost's sense stays on NU until the sink branch leaves
+     - bias at every corner (rbias_err_mv); ``benches/crossings.toml`` at four crossings; stability (bias_pm_deg); power_up_ff_hot_low; the boost's sense moves with the bias's second version
+   * - R30
+     - the benches would judge the fast mode of a counted start-up
+     - medium
+     - open: the FAST line, the static fixture's drive of it and the d_cosim wrapper's preset arrive with the counted start-up
+     - none yet (noise and stability in their modes, power_up, logic_tb with the count)

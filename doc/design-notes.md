@@ -655,3 +655,31 @@ model_check --corner CORNER` on the tree at that note) or the long record.
     same figures). The trim loop leaves in the bias's second version; the
     cause inside it (the class-AB follower's weak-inversion pair is the
     likely part) was not traced further.
+75. **The V-to-I pair left saturation when hot.** At ff, 1.71 V, 85 C with
+    res and cap low, operating points of the whole core held RB 3.3 mV
+    under VREF. The lvt pair XV1A/XV1B had its bulk on its own source
+    TV. Hot, its threshold fell to about 0.26 V, so TV sat low and the
+    pair's drains came within 8 mV of TV, in triode, and the loop's gain
+    collapsed. Fix 1: the pair's bulk on VDD. The body effect lifts TV by
+    0.09 to 0.17 V, and RB is within 0.05 mV of VREF at the four corners
+    and the four crossings (bias, each corner, and `benches/crossings.toml`
+    for ff_hot_low, ss_passives_low, ff_passives_high and
+    ss_cold_passives_low). power_up at ff_hot_low took 16.4 us against
+    73.8, with its end level 5.4 LSB low against 10.4. The pair's higher
+    gain moved the V-to-I loop's zero, so its margin fell to 51.2 deg at
+    ss, 85 C with res and cap low (ss_passives_low), and to 55.9 at
+    ss_cold_passives_low (stability). Fix 2: the nulling resistor XRC from
+    29.15 to 43 um, about 1.5/gm of the second stage, so the zero leads at
+    every res corner. The V-to-I loop's margin is then 69.9 deg at
+    ss_passives_low and 76.8 to 92.5 deg elsewhere, against 56.8 to 86.1
+    before the change (stability), and the output amplifier's margin is
+    unchanged. power_up took 22.0, 25.2, 28.8 and 16.2 us at tt, ss_cold,
+    ss_hot and ff_cold (23.4, 25.1, 31.6 and 16.9 before) and 16.5 us at
+    ff_hot_low. Noise at tt fell from 1240 to 1156 nV/rtHz at code 1023
+    and the nominal span at ss_hot moved from -0.81 to +0.03 LSB (noise
+    and offset). Each figure is from `signoff sim` on the tree of this
+    note, crossings through `benches/crossings.toml`. The span at
+    ff_hot_low is still 11.4 LSB short: the VB_SRC trim is at the end of
+    its range there (O1 65 mV under its floor clamp, the replica drain
+    62 mV above rb82), and at tt, 1.71 V, 85 C O1 keeps only 28 mV (bias).
+    That loop is replaced in the bias's second version.
