@@ -271,32 +271,42 @@ on VB_SRC against about 120 pF of gate).
 
 ## Crossings
 
-Each block's shortest bench, run once outside CI at the crossings that the
+Each block's shortest bench runs once outside CI at the crossings that the
 specification's ranges allow, with `signoff sim benches/crossings.toml BENCH
---corner CROSSING` (two mismatch draws for cells and offset). The table was
-recorded with commit db80618, before the W 4.0 unit, the start-up boost and
-the longer tap filter; on the tree of c6769d0 power_up took 73.8 us with its
-end level 10.4 LSB low at ff, 1.71 V, 85 C, res and cap low, and 21.2 us at
-ss, 1.71 V, 85 C, res and cap low (design notes, 65). Slow and cold
-(ss, 1.71 V, -40 C) is the ss_cold corner of every sign-off run.
+--corner CROSSING`. The crossings are ff, 1.71 V, 85 C with res and cap low
+(ff_hot_low), ss at the same supply and temperature with res and cap low
+(ss_passives_low), ff, 1.89 V, -40 C with res and cap high
+(ff_passives_high), and ss, 1.71 V, -40 C with res and cap low
+(ss_cold_passives_low). Slow and cold with res and cap high is the ss_cold
+corner of every sign-off run. The fast, hot, low-supply crossing is also held
+by the project rows power_up_ff_hot_low, span_ff_hot_low and
+rbias_error_ff_hot_low at ff_cold with 1.71 V and 85 C, so every sign-off run
+repeats it.
 
-| block | bench | crossing | figure | result |
-|---|---|---|---|---|
-| gouri_iarray | cells | ff, 1.71 V, 85 C, res and cap low | unit sigma 0.191 to 0.209 %, Ro 94 to 145 Mohm | row met; mean current differs by 6 % between the two draws (the bias does not regulate, below) |
-| gouri_iarray | cells | ss, 1.71 V, 85 C, res and cap low | unit sigma 0.188 to 0.201 %, Ro 88 to 125 Mohm | row met |
-| gouri_iarray | cells | ff, 1.89 V, -40 C, res and cap high | unit sigma 0.282 to 0.302 %, Ro 417 to 466 Mohm | row met |
-| gouri_amp, gouri_bias | stability | ff, 1.71 V, 85 C, res and cap low | amplifier PM 59.4 to 76.0 deg, bias loops 86.5 to 119 deg | row met; the VB_SRC loop's margin of 119 deg is that of a loop at its limit |
-| gouri_amp, gouri_bias | stability | ss, 1.71 V, 85 C, res and cap low | amplifier PM 58.7 to 76.1 deg, bias loops 70.2 to 89.9 deg | rows met, amplifier under the 60 deg target |
-| gouri_amp, gouri_bias | stability | ff, 1.89 V, -40 C, res and cap high | amplifier PM 82.7 to 89.9 deg, bias loops 74.0 to 89.8 deg | rows met |
-| gouri_bias | power_up | ff, 1.71 V, 85 C, res and cap low | end level 107.9 LSB below 0.400 V + 512 VREF / 425, no time | **fails** |
-| gouri_bias | power_up | ss, 1.71 V, 85 C, res and cap low | 34.1 us | row met |
-| gouri_bias | power_up | ff, 1.89 V, -40 C, res and cap high | 31.8 us | row met |
-| string, tree, switches, amplifier | offset | ff, 1.71 V, 85 C, res and cap low | span error -49.6 and 6.1 LSB, no zero-code figure in the first draw | **fails** |
-| string, tree, switches, amplifier | offset | ss, 1.71 V, 85 C, res and cap low | zero code -4.65 to 0.95 mV, span -1.6 to 1.0 LSB | rows met |
-| string, tree, switches, amplifier | offset | ff, 1.89 V, -40 C, res and cap high | zero code -4.55 to 0.81 mV, span 1.6 to 3.8 LSB | rows met |
+The table below is from `signoff sim` on the circuit of the V-to-I mend
+(design notes, 75), commit 1f897c7, without mismatch.
 
-Fast and hot at low supply, gouri_bias stops regulating VB_SRC. The replica's
-drain sits at 0.46 to 0.47 V against 0.398 V (cells bench in a scratch copy of
-the tree), so the VB_SRC trim loop has run out of range and the cells carry
-less than I_ref / 5; the full scale falls by up to 108 LSB. It is not mended
-yet and stands in the pending list (crossing-ff-hot-low).
+| crossing | RB - VREF | O1 above its floor | power_up | end level at code 512 | V-to-I loop PM | amplifier PM |
+|---|---|---|---|---|---|---|
+| ff_hot_low | -0.050 mV | -65 mV | 16.5 us | -5.4 LSB | 77.8 deg | 60.6 to 75.8 deg |
+| ss_passives_low | -0.019 mV | 127 mV | 17.9 us | 0.01 LSB | 69.9 deg | 60.2 to 76.0 deg |
+| ff_passives_high | -0.013 mV | 261 mV | 26.3 us | 0.16 LSB | 72.1 deg | 83.5 to 89.6 deg |
+| ss_cold_passives_low | -0.032 mV | 490 mV | 18.3 us | 0.01 LSB | 76.8 deg | 62.7 to 78.9 deg |
+
+At ff_hot_low the VB_SRC trim is at the end of its range. O1 sits on its floor
+clamp, the replica's drain is 62 mV above rb82, and the nominal span is
+11.4 LSB short (offset at that crossing). span_ff_hot_low stands on the
+pending list until the bias's second version replaces the trim. The same
+loop keeps only 28 mV above its floor at tt, 1.71 V, 85 C (bias).
+
+The cells bench and the offset bench's mismatch draws were run at the
+crossings with commit db80618, before the W 4.0 unit, and have not been run
+again.
+
+| block | bench | crossing | figure (db80618) |
+|---|---|---|---|
+| gouri_iarray | cells | ff_hot_low | unit sigma 0.191 to 0.209 %, Ro 94 to 145 Mohm |
+| gouri_iarray | cells | ss_passives_low | unit sigma 0.188 to 0.201 %, Ro 88 to 125 Mohm |
+| gouri_iarray | cells | ff_passives_high | unit sigma 0.282 to 0.302 %, Ro 417 to 466 Mohm |
+| string, tree, switches, amplifier | offset | ss_passives_low | zero code -4.65 to 0.95 mV, span -1.6 to 1.0 LSB |
+| string, tree, switches, amplifier | offset | ff_passives_high | zero code -4.55 to 0.81 mV, span 1.6 to 3.8 LSB |
