@@ -178,7 +178,7 @@ clean clone of the commit named in the README's results.
    * - R29
      - the V-to-I holds R_bias 3.3 mV low at the crossing and creeps for tens of us; the start-up boost senses NU, which leaves with the class-AB sink branch
      - high
-     - the V-to-I pair's bulk moves to VDD, so it stays saturated when hot, and its nulling resistor grows to 43 um, so the loop's zero leads at every res corner: RB within 0.05 mV of VREF at every corner and crossing, power_up 16.5 us at the crossing against 73.8 (design notes, 75); the boost's sense stays on NU until the sink branch leaves
+     - the V-to-I pair's bulk moves to VDD, so it stays saturated when hot, and its nulling resistor grows to 43 um, so the loop's zero leads at every res corner: RB within 0.05 mV of VREF at every corner and crossing, power_up 16.5 us at the crossing against 73.8 (design notes, 75 and 76); the boost's sense stays on NU until the sink branch leaves
      - bias at every corner (rbias_err_mv); ``benches/crossings.toml`` at four crossings; stability (bias_pm_deg); power_up_ff_hot_low; the boost's sense moves with the bias's second version
    * - R30
      - the benches would judge the fast mode of a counted start-up

@@ -655,31 +655,48 @@ model_check --corner CORNER` on the tree at that note) or the long record.
     same figures). The trim loop leaves in the bias's second version; the
     cause inside it (the class-AB follower's weak-inversion pair is the
     likely part) was not traced further.
-75. **The V-to-I pair left saturation when hot.** At ff, 1.71 V, 85 C with
-    res and cap low, operating points of the whole core held RB 3.3 mV
-    under VREF. The lvt pair XV1A/XV1B had its bulk on its own source
-    TV. Hot, its threshold fell to about 0.26 V, so TV sat low and the
-    pair's drains came within 8 mV of TV, in triode, and the loop's gain
-    collapsed. Fix 1: the pair's bulk on VDD. The body effect lifts TV by
-    0.09 to 0.17 V, and RB is within 0.05 mV of VREF at the four corners
-    and the four crossings (bias, each corner, and `benches/crossings.toml`
-    for ff_hot_low, ss_passives_low, ff_passives_high and
-    ss_cold_passives_low). power_up at ff_hot_low took 16.4 us against
-    73.8, with its end level 5.4 LSB low against 10.4. The pair's higher
-    gain moved the V-to-I loop's zero, so its margin fell to 51.2 deg at
-    ss, 85 C with res and cap low (ss_passives_low), and to 55.9 at
-    ss_cold_passives_low (stability). Fix 2: the nulling resistor XRC from
-    29.15 to 43 um, about 1.5/gm of the second stage, so the zero leads at
-    every res corner. The V-to-I loop's margin is then 69.9 deg at
-    ss_passives_low and 76.8 to 92.5 deg elsewhere, against 56.8 to 86.1
-    before the change (stability), and the output amplifier's margin is
-    unchanged. power_up took 22.0, 25.2, 28.8 and 16.2 us at tt, ss_cold,
-    ss_hot and ff_cold (23.4, 25.1, 31.6 and 16.9 before) and 16.5 us at
-    ff_hot_low. Noise at tt fell from 1240 to 1156 nV/rtHz at code 1023
-    and the nominal span at ss_hot moved from -0.81 to +0.03 LSB (noise
-    and offset). Each figure is from `signoff sim` on the tree of this
-    note, crossings through `benches/crossings.toml`. The span at
-    ff_hot_low is still 11.4 LSB short: the VB_SRC trim is at the end of
-    its range there (O1 65 mV under its floor clamp, the replica drain
-    62 mV above rb82), and at tt, 1.71 V, 85 C O1 keeps only 28 mV (bias).
-    That loop is replaced in the bias's second version.
+75. **The V-to-I pair in triode when hot.** At ff, 1.71 V, 85 C with res
+    and cap low, operating points of the whole core (copies of the offset
+    deck at code 512, tree of c1e5694) held RB 3.3 mV under VREF. The lvt
+    pair XV1A/XV1B had its bulk on its own tail TV. Hot, its threshold
+    fell to 0.26 V, so TV sat at 0.689 V, 8 mV above the pair's drains,
+    which the NMOS load held at its own Vgs of 0.681 V. Both devices were
+    in triode (Vds 8 mV against a Vdsat of 90 mV, gds 60 uS against gm
+    6 uS), the loop's gain at 1 Hz fell from 73 to 40 dB and its
+    crossover from 188 to 15 kHz, and at power-up rb82 crept from 0.390 V
+    at 60 us to 0.398 V at 150 us. The same squeeze left the pair 14 mV
+    inside saturation at tt (RB 0.13 mV low) and in triode at ss_hot
+    (0.36 mV low). The tail, the second stage and the mirror stayed
+    saturated, the start-up boost was off, and the D clamp's 0.1 uA
+    leakage at 85 C goes into the replica's drain, not RB. Fix: the pair's
+    bulk on VDD. The body effect raises its threshold to 0.49 V and leaves
+    38 mV above Vdsat at the crossing (140 to 330 mV elsewhere), the tail
+    keeps at least 0.38 V, and the loop's gain at 1 Hz is 78.9 dB at the
+    crossing and 91.5 to 96.9 dB elsewhere. RB is within 0.05 mV of VREF
+    at the four corners and the four crossings of `benches/crossings.toml`
+    (bias), and in a 150 us copy of the power_up deck at the crossing rb82
+    is within 0.1 mV of its end level from 7.6 us.
+76. **The saturated pair cost the V-to-I its margin at res low.** With its
+    gain restored, the nulling resistor, sized near 1/gm of the second
+    stage, left a right-half-plane zero when the resistors ran low. The
+    V-to-I loop's margin was 51.2 deg at ss, 1.71 V, 85 C with res and
+    cap low (ss_passives_low) and 55.9 deg at ss_cold_passives_low
+    (stability). A 31 pF Miller capacitor alone gave 57.6 deg and was not
+    kept. XRC at 40, 43 and 45 um gave lowest margins of 66.1, 69.9 and
+    67.3 deg; at 45 um the zero sat low enough at res high to move the
+    crossover out to 0.92 MHz. Fix: XRC at 43 um, about 1.5/gm. The
+    V-to-I margin is then 69.9 to 92.5 deg at the corners and crossings,
+    against 56.8 to 86.1 before the change, and the output amplifier's
+    and the other bias loops' margins are unchanged. power_up took 22.0,
+    25.2, 28.8 and 16.2 us at tt, ss_cold, ss_hot and ff_cold (23.4,
+    25.1, 31.6 and 16.9 before) and 16.5 us at the fast, hot, low-supply
+    crossing (73.8 before, end level 5.4 LSB low against 10.4). Noise at
+    tt, code 1023, fell from 1240 to 1156 nV/rtHz and from 743 to 679 uV,
+    and the nominal span at ss_hot moved from -0.81 to +0.03 LSB. Each
+    figure is from `signoff sim`, at the crossings through
+    `benches/crossings.toml`, on the tree of this note. The span at the
+    fast, hot, low-supply crossing is still 11.4 LSB short: the VB_SRC
+    trim is at the end of its range there (O1 65 mV under its floor
+    clamp, the replica drain 62 mV above rb82), and at tt, 1.71 V, 85 C
+    O1 keeps only 28 mV (bias). That loop is replaced in the bias's
+    second version.

@@ -284,7 +284,7 @@ rbias_error_ff_hot_low at ff_cold with 1.71 V and 85 C, so every sign-off run
 repeats it.
 
 The table below is from `signoff sim` on the circuit of the V-to-I mend
-(design notes, 75), commit 1f897c7, without mismatch.
+(design notes, 75 and 76), commit 1f897c7, without mismatch.
 
 | crossing | RB - VREF | O1 above its floor | power_up | end level at code 512 | V-to-I loop PM | amplifier PM |
 |---|---|---|---|---|---|---|
