@@ -11,10 +11,11 @@ Vrst RST_N 0 0
 Vstatic STATIC 0 {vdd}
 * a cold direct newton solve of the whole core fails (design notes, 74), so each point
 * is seeded with the previous point's solution and only the first takes gmin stepping.
-* A seeded point stops short on its seed's side by up to the tolerance, which moved
-* every step by 0.006 lsb at the default reltol, hence 1e-6.
+* A seeded point stops short on its seed's side by up to the tolerance (0.006 lsb a
+* step at the default reltol), so each point is solved again from its own solution at
+* reltol 1e-6. Solving at 1e-6 from the start stalled gmin stepping at ff_cold.
 .include benches/common/seed.inc
-.option klu reltol=1e-6
+.option klu
 .control
 set num_threads=1
 
@@ -36,43 +37,52 @@ set k = 0
 repeat 128
   let code_value = codes[$k]
   set code = "$&code_value"
-  alter vcode dc = $code
-  set prev = "$curplot"
-  op
-  strcmp same "$curplot" "$prev"
-  if $same = 0
-    set failed = 1
-  else
-    set point = "$curplot"
-    let point_vout = v(vout)
-    let point_error = v(xcore.vpf) - v(xcore.sum)
-    let point_common = v(xcore.vpf)
-    let code1023 = code_value eq 1023
-    if code1023
-      * cell 0 with every cell on: source vds, cascode vds, switch drop
-      let t = v(xcore.xarr.cs0)
-      echo "src_vds_v = $&t"
-      let t = v(xcore.c0) - v(xcore.xarr.cs0)
-      echo "cas_vds_v = $&t"
-      let t = (v(xcore.sum) - v(xcore.c0)) * 1000
-      echo "switch_drop_mv = $&t"
+  foreach pass coarse fine
+    strcmp coarse "$pass" "coarse"
+    if $coarse ne 0
+      option reltol=1e-6
     end
-    * next point's seeds
-    set index = 0
-    foreach node $seed_nodes
-      let t = v($node)
-      alterparam seed$index = $&t
-      let next = $index + 1
-      set index = "$&next"
-    end
+    alter vcode dc = $code
+    set prev = "$curplot"
+    op
+    strcmp same "$curplot" "$prev"
+    if $same = 0
+      set failed = 1
+    else
+      set point = "$curplot"
+      let code1023 = code_value eq 1023
+      if $coarse ne 0 & code1023
+        * cell 0 with every cell on: source vds, cascode vds, switch drop
+        let t = v(xcore.xarr.cs0)
+        echo "src_vds_v = $&t"
+        let t = v(xcore.c0) - v(xcore.xarr.cs0)
+        echo "cas_vds_v = $&t"
+        let t = (v(xcore.sum) - v(xcore.c0)) * 1000
+        echo "switch_drop_mv = $&t"
+      end
 
-    * copied plot to plot: a printed value keeps only six digits
-    setplot const
-    let vout_v[$k] = {$point}.point_vout
-    let error_v[$k] = {$point}.point_error
-    let common_v[$k] = {$point}.point_common
-    destroy all
-    reset
+      * seeds for the next solve
+      set index = 0
+      foreach node $seed_nodes
+        let t = v($node)
+        alterparam seed$index = $&t
+        let next = $index + 1
+        set index = "$&next"
+      end
+
+      * copied plot to plot: a printed value keeps only six digits
+      let point_vout = v(vout)
+      let point_error = v(xcore.vpf) - v(xcore.sum)
+      let point_common = v(xcore.vpf)
+      setplot const
+      let vout_v[$k] = {$point}.point_vout
+      let error_v[$k] = {$point}.point_error
+      let common_v[$k] = {$point}.point_common
+      destroy all
+
+      * the deck's options, and the seeds, return with the reset
+      reset
+    end
   end
   let kn = $k + 1
   set k = "$&kn"

@@ -645,11 +645,18 @@ model_check --corner CORNER` on the tree at that note) or the long record.
     the default reltol every step came out 0.0055 to 0.0089 LSB short,
     because a seeded point stops within the tolerance on its seed's side;
     with `reltol=1e-6` the seeded and the gmin-stepped points agree to
-    nine digits, and the 63 steps match the old deck's to 1e-6 LSB. The
-    bench then took 3.9 min against 20.0 (carries, tt, the old and new
-    decks on the same tree). At ss_cold, 10 such points took one gmin stepping for the
-    first point and one for the jump from code 48 to 1007. One point with
-    gmin stepping took about 6 s with KLU and 10 s with the default
+    nine digits, and the 63 steps matched the old deck's to 1e-6 LSB on
+    the same circuit. Set for the whole deck, that tolerance stalled one point
+    at ff_cold (code 479, seeded from 464): dynamic and true gmin
+    stepping and source stepping failed, and ngspice's transient
+    operating point ran for over 30 minutes (the clean-clone run of
+    1f897c7, stopped). So each point is solved twice, first at the
+    default tolerance from its neighbour's seeds, then at 1e-6 from its
+    own solution. At tt the bench then took 8.9 min against 20.0, its
+    steps within 1.7e-5 LSB of the old deck's on the circuit before the
+    V-to-I mend, and at ff_cold every point converged (carries, tree of
+    this note). At ss_cold about one solve in two still falls back to
+    gmin stepping. One point with gmin stepping took about 6 s with KLU and 10 s with the default
     solver, a seeded point about 1.3 s with its reset. Every bench
     without `.noise` now uses KLU (power at tt: 67 s against 92 s, the
     same figures). The trim loop leaves in the bias's second version; the
