@@ -41,7 +41,7 @@ stability bench reads a copy of the core with loop probes cut in
 
 ## Results
 
-The figures below are from the sign-off run of commit 52d86da on 2026-12-23:
+The figures below are from the sign-off run of commit 0de98ba on 2026-12-23:
 `.ci/run` on a clean clone with an empty HOME, read from its
 `build/signoff/gouri/report.json` and the benches' logs. "Extracted" is the
 whole circuit with the drawn current-cell array extracted (capacitance only)
@@ -51,13 +51,13 @@ corner.
 
 | row | limit | worst (where) | other corners | from |
 |---|---|---|---|---|
-| carry_step, each of the 63 carries, codes held static | 0.5 to 1.5 LSB | 0.953 (ss_hot) | tt 0.966, ss_cold 0.976, ff_cold 0.973 | extracted |
+| carry_step, each of the 63 carries, codes held static | 0.5 to 1.5 LSB | 0.952 (ss_hot) | up to 1.002 | extracted |
 | ramp_linearity, 128-code ramp at tt | at most 0.25 LSB | 0.009 | | extracted |
-| settling, full-scale step to 0.5 LSB | at most 400 ns | 353.5 (ss_hot) | 168.6 at best | extracted |
+| settling, full-scale step to 0.5 LSB | at most 400 ns | 353.3 (ss_hot) | 168.5 at best | extracted |
 | amp_phase_margin | at least 55 deg | 63.0 (ff_cold) | up to 91.8 | extracted |
-| bias_phase_margin | at least 55 deg | 64.0 (ff_cold) | up to 89.9 | extracted |
-| power_up, code 512 | at most 50 us | 31.6 (ss_hot) | 16.9 at best (ff_cold) | extracted |
-| zero_offset, 3 sigma of 30 draws | within 10 mV | -5.91 (ss_cold) | -5.91 to 5.50 | extracted |
+| bias_phase_margin | at least 55 deg | 67.3 (ff_cold) | up to 92.4 | extracted |
+| power_up, code 512 | at most 50 us | 28.8 (ss_hot) | 16.2 at best (ff_cold) | extracted |
+| zero_offset, 3 sigma of 30 draws | within 10 mV | -5.93 (ss_hot) | -5.93 to 5.48 | extracted |
 | power at tt, code 512 | at most 2.0 mW | 1.390 | | extracted |
 | unit_sigma, 4 draws a corner | at most 0.4 % | 0.336 (ss_cold, draw 2) | 0.202 at best | extracted array |
 | dnl_inl_yield, 1000 draws, 2 samples a corner | at least 99 % | 100 at every corner | | model |
@@ -66,13 +66,17 @@ corner.
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | | Verilator and Icarus |
 | flow_violations, flow_slack | 0 violations, slack at least 0 ns | 0, 0.653 ns (fast corner, hold) | slow corner: setup 7.857, hold 1.052 | OpenROAD flow |
 | carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.180 (ss_cold, 511 to 512) | tt 0.068, ss_hot 0.158, ff_cold 0.068 | extracted |
-| full_scale_span (project), 30 draws | within 20 LSB | -19.1 (ss_cold, draw 15) | -18.0 to 13.9 | extracted |
-| noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 1448 (ss_hot, code 1023): not met | 509 at best (code 512) | extracted, .noise |
-| noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 770 (ss_hot, code 1023): not met | 330 at best (code 512) | extracted, .noise |
+| full_scale_span (project), 30 draws | within 20 LSB | -19.2 (ss_cold, draw 15) | up to 13.9 | extracted |
+| noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 1234 (ss_hot, code 1023): not met | 499 at best (ff_cold, code 512) | extracted, .noise |
+| noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 689 (ss_hot, code 1023): not met | 306 at best (ss_cold, code 512) | extracted, .noise |
+| rbias_error (project), RB less VREF | within 0.1 mV | -0.030 (ss_cold) | -0.014 at best (tt) | extracted |
+| power_up_ff_hot_low (project), ff, 1.71 V, 85 C, res and cap low | at most 50 us | 16.5 | | extracted |
+| rbias_error_ff_hot_low (project) | within 0.1 mV | -0.050 | | extracted |
+| span_ff_hot_low (project), nominal span there | within 2 LSB | -11.4: not met | | extracted |
 
 In the same run the model's 99th-percentile peak DNL and INL were at most
 0.334 and 0.726 LSB (ss_cold, sample 2, unit sigma 0.333 %), and its SNR,
-with the `.noise` output noise, 52.0 to 53.1 dB, so the output noise, not
+with the `.noise` output noise, 52.8 to 53.7 dB, so the output noise, not
 linearity, sets the effective resolution. `signoff run signoff/iarray.toml`
 (DRC, LVS, extraction and unit_sigma on the array alone, and the layout fault
 caught by LVS) ended SIGNOFF PASS. `signoff run signoff/gouri.toml` ended

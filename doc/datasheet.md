@@ -82,15 +82,16 @@ corner; "record" is a long run outside CI. Runs are named below the table.
 | SFDR, 99 % of draws | 199.7 kHz, 0.5 dB below full scale, 2 MS/s | 66.0 | 67.6 to 69.1 | 69.7 | dB | model (model_mc) |
 | SNR, 99 % of draws | as above, `.noise` output noise added | 51.98 | 52.25 to 52.32 | 53.13 | dB | model (model_mc) |
 | model against transistors | largest difference of the 63 carries | 0.0005 | 0.0012 | 0.0030 | LSB | model (model_check) |
-| settling to 0.5 LSB, rising | full-scale step from the clock edge | 269.2 | 313.0 | 353.5 | ns | extracted (settle) |
-| settling to 0.5 LSB, falling | as above | 168.6 | 209.5 | 209.5 | ns | extracted (settle) |
+| settling to 0.5 LSB, rising | full-scale step from the clock edge | 269.7 | 313.0 | 353.3 | ns | extracted (settle, 0de98ba) |
+| settling to 0.5 LSB, falling | as above | 168.5 | 209.5 | 209.5 | ns | extracted (settle, 0de98ba) |
 | carry glitch, 511 to 512 and back | mean error over the 500 ns after the edge | 0.068 | 0.068 | 0.180 | LSB | extracted (glitch) |
 | output amplifier phase margin | codes 0, 512, 1023 | 63.0 | 72.3 | 91.8 | deg | extracted (stability) |
 | output amplifier unity-gain frequency | code 1023 | 8.71 | 11.20 | 14.68 | MHz | extracted (stability) |
 | output amplifier open-loop gain | code 1023 | 85.3 | 90.1 | 94.5 | dB | extracted (stability) |
 | output amplifier CMRR | least over the 63 carries | 76.5 | 84.6 | 94.5 | dB | extracted (carries) |
-| V-to-I loop phase margin | | 64.0 | 72.9 | 81.3 | deg | extracted (stability) |
-| power-up | supply ramped from 0 V in 1 us, code 512, to within 1 LSB | 16.9 | 23.4 | 31.6 | us | extracted (power_up) |
+| V-to-I loop phase margin | | 80.9 | 86.7 | 92.4 | deg | extracted (stability, 0de98ba) |
+| V-to-I output RB less VREF | code 512 | -0.030 | -0.014 | -0.014 | mV | extracted (bias, 0de98ba) |
+| power-up | supply ramped from 0 V in 1 us, code 512, to within 1 LSB | 16.2 | 22.0 | 28.8 | us | extracted (power_up, 0de98ba) |
 | zero-code offset, 3 sigma | 30 mismatch draws a corner | -5.91 | -5.87 to 5.41 | 5.50 | mV | extracted (offset) |
 | full-scale span error | VOUT(1023) - VOUT(0) - 1023 VREF / 425, 30 draws a corner | -19.1 | -18.0 to 10.5 | 13.9 | LSB | extracted (offset) |
 | power | code 512 | | 1.390 | | mW | extracted (power) |
@@ -98,19 +99,22 @@ corner; "record" is a long run outside CI. Runs are named below the table.
 | unit-current sigma | 1000 draws at ss_cold | 0.217 | 0.301 (median) | 0.405 | % | record (mc1000) |
 | resistor-unit sigma | the string's and R_FB's 32 units, one draw | 0.901 | 0.925 to 0.960 | 0.981 | % | model's block (model_mc) |
 | cell output resistance | drain at 0.400 V, least of 4 draws | 176 | 210 | 334 | Mohm | extracted array (cells) |
-| output noise density, 100 kHz | code 512 | 509 | 613 | 715 | nV/rtHz | extracted (noise) |
-| output noise density, 100 kHz | code 1023 | 1031 | 1240 | 1448 | nV/rtHz | extracted (noise) |
-| output noise, 1 kHz to 1 MHz | code 512 | 330 | 369 | 383 | uV rms | extracted (noise) |
-| output noise, 1 kHz to 1 MHz | code 1023 | 666 | 743 | 770 | uV rms | extracted (noise) |
+| output noise density, 100 kHz | code 512 | 499 | 571 | 610 | nV/rtHz | extracted (noise, 0de98ba) |
+| output noise density, 100 kHz | code 1023 | 1011 | 1156 | 1234 | nV/rtHz | extracted (noise, 0de98ba) |
+| output noise, 1 kHz to 1 MHz | code 512 | 306 | 337 | 343 | uV rms | extracted (noise, 0de98ba) |
+| output noise, 1 kHz to 1 MHz | code 1023 | 616 | 679 | 689 | uV rms | extracted (noise, 0de98ba) |
 
 The full-code ramps cover all four corners; ss_hot is the largest, with a peak
 INL of 0.036 LSB against the model's nominal 0.044 LSB there.
 
 Runs:
 
-- Every "extracted" and "model" figure is from the sign-off run of commit
-  52d86da: `.ci/run` on a clean clone with an empty HOME on 2026-12-23, which runs
-  `signoff run signoff/gouri.toml`; the bench is named in the table.
+- Every "extracted" and "model" figure is from a sign-off run (`.ci/run` on a
+  clean clone with an empty HOME on 2026-12-23, which runs `signoff run
+  signoff/gouri.toml`); the bench is named in the table. Rows that name
+  0de98ba are from the run of that commit, after the V-to-I mend; the others
+  are from the run of 52d86da, before it. The README's results table gives the
+  run of 0de98ba for every row.
 - Records: `make ramps` and `make mc1000` on commit fddad68 (the same circuit),
   written up in the records of the full-code ramps and of the mismatch sweep.
 - Plots: `make plots` on commit 0d55203 (the same circuit); the full-code DNL
@@ -180,17 +184,19 @@ The drawn current-cell array, gouri_iarray (`make layout-png`).
 Every row of the specification is met at every corner. The project's own rows
 and targets that are not met stand in the pending list with their best figures:
 
-- Output noise. At code 1023 the density at 100 kHz is 1031 to 1448 nV/rtHz
-  and the noise over 1 kHz to 1 MHz 666 to 770 uV rms, against 150 nV/rtHz and
+- Output noise. At code 1023 the density at 100 kHz is 1011 to 1234 nV/rtHz
+  and the noise over 1 kHz to 1 MHz 616 to 689 uV rms, against 150 nV/rtHz and
   LSB / sqrt(12) (282 uV). Noise on VB_SRC reaches VOUT with a gain of about 10
-  (63 gm_cell R_FB), so the model's SNR is 52 to 53 dB and the output noise,
-  not linearity, sets the effective resolution near 8.4 bits. The fix, a slow
+  (63 gm_cell R_FB), so the model's SNR is 52.8 to 53.7 dB and the output noise,
+  not linearity, sets the effective resolution near 8.7 bits. The fix, a slow
   trim loop with a counted fast start-up in the logic, is not built.
 - Full-scale span. One mismatch draw of 30 gives -19.1 LSB at ss_cold, inside
   the 20 LSB row and outside the 15 LSB target.
 - The crossing of fast transistors at 1.71 V and 85 C with resistors and
-  capacitors low: power-up takes 73.8 us there, with the end level 10.4 LSB
-  low, against the 50 us row (run once outside CI).
+  capacitors low. The V-to-I holds R_bias within 0.05 mV of VREF there and
+  power-up takes 16.5 us, but the VB_SRC trim is at the end of its range, so
+  the nominal full-scale span is 11.4 LSB short, against the project's 2 LSB
+  row at that crossing (span_ff_hot_low).
 - Unit-current sigma. The 0.30 % design target is missed in some draws (0.336 %
   at ss_cold in the sign-off run, a median of 0.301 % over 1000 draws), and one
   draw of 1000 at ss_cold reaches 0.405 %, over the 0.4 % row that the sign-off
