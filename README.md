@@ -83,9 +83,8 @@ caught by LVS) ended SIGNOFF PASS. `signoff run signoff/gouri.toml` ended
 SIGNOFF OPEN with only the rows listed in `signoff/pending` open, and caught its
 three planted faults (the Miller capacitor at a tenth, the string cell with
 three of its four units, the thermometer compare `>=` for `>`). `.ci/run` took
-79 minutes, against an aim of 30, with the full-code ramps running beside it
-on the same machine: the whole core's 128 operating points of the carries
-bench, run again by model_check, set most of it.
+over 60 minutes, against the 35-minute target, and prints each bench's wall
+time: the carries bench and its rerun by model_check at ss_cold set most of it.
 
 The long records run outside CI. The full-code ramps (`make ramps`) give a peak
 DNL of at most 0.019 LSB and a peak INL of at most 0.036 LSB, both at ss_hot,
