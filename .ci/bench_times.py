@@ -13,10 +13,13 @@ def runs(top):
         # a fault keeps its one run in its own folder
         names = [""] if os.path.exists(os.path.join(folder, "run.log")) else sorted(os.listdir(folder))
         for run in names:
-            log = os.path.join(folder, run, "run.log")
-            cmd = log + ".cmd"
-            if os.path.exists(log) and os.path.exists(cmd):
-                yield bench, run, os.path.getmtime(log) - os.path.getmtime(cmd)
+            # a deck's run writes run.log, a command bench's command.log
+            for name in ("run.log", "command.log"):
+                log = os.path.join(folder, run, name)
+                cmd = log + ".cmd"
+                if os.path.exists(log) and os.path.exists(cmd):
+                    yield bench, run, os.path.getmtime(log) - os.path.getmtime(cmd)
+                    break
 
 
 def main(config_folders):

@@ -83,7 +83,7 @@ caught by LVS) ended SIGNOFF PASS. `signoff run signoff/gouri.toml` ended
 SIGNOFF OPEN with only the rows listed in `signoff/pending` open, and caught its
 three planted faults (the Miller capacitor at a tenth, the string cell with
 three of its four units, the thermometer compare `>=` for `>`). `.ci/run` took
-over 60 minutes, against the 35-minute target, and prints each bench's wall
+62 minutes, against the 35-minute target, and prints each bench's wall
 time: the carries bench and its rerun by model_check at ss_cold set most of it.
 
 The long records run outside CI. The full-code ramps (`make ramps`) give a peak
