@@ -162,14 +162,14 @@ added about 45 ns there with its larger gate area on VB_SRC (design notes,
 
 Stability bench, Tian's method at each loop's probe in the probed copy of the
 core. Output amplifier at codes 0, 512 and 1023, bias loops at code 1023 (row
-55 degrees, target 60):
+55 degrees, target 60), from the sign-off run of 0de98ba:
 
 | corner | amplifier PM, codes 0 / 512 / 1023 (deg) | UGF (MHz) | A0 at VOUT 0.4 / 0.9 / 1.4 V (dB) | V-to-I PM | VB_SRC loop PM | VB_CAS loop PM |
 |---|---|---|---|---|---|---|
-| tt | 85.9 / 80.4 / 72.3 | 16.1 / 13.3 / 11.2 | 91.5 / 92.0 / 90.1 | 72.9 | 70.1 | 89.9 |
-| ss_cold | 87.1 / 89.7 / 83.2 | 27.7 / 19.0 / 14.1 | 98.1 / 97.7 / 94.5 | 79.0 | 71.2 | 89.8 |
-| ss_hot | 91.8 / 86.6 / 78.9 | 13.6 / 10.9 / 8.7 | 88.0 / 88.9 / 85.3 | 81.3 | 72.2 | 89.9 |
-| ff_cold | 79.0 / 72.9 / 63.0 | 21.1 / 17.6 / 14.7 | 94.9 / 94.7 / 92.7 | 64.0 | 67.3 | 89.9 |
+| tt | 85.9 / 80.4 / 72.3 | 16.1 / 13.3 / 11.2 | 91.5 / 92.0 / 90.1 | 86.7 | 70.1 | 89.9 |
+| ss_cold | 87.1 / 89.7 / 83.2 | 27.7 / 19.0 / 14.1 | 98.1 / 97.7 / 94.5 | 80.9 | 71.2 | 89.8 |
+| ss_hot | 91.8 / 86.6 / 78.9 | 13.6 / 10.9 / 8.7 | 88.0 / 88.9 / 85.3 | 92.4 | 72.2 | 89.9 |
+| ff_cold | 79.0 / 72.9 / 63.0 | 21.1 / 17.6 / 14.7 | 94.9 / 94.7 / 92.7 | 81.7 | 67.3 | 89.9 |
 
 The amplifier's unity-gain frequency at ss_hot, code 1023, is 8.7 MHz, near
 the architecture's floor of 8 MHz. The VB_CAS buffer's tail keeps 118 mV above
@@ -178,14 +178,14 @@ Vdsat at ss_hot; it carries no signal.
 ## Start-up
 
 Power_up bench, supply ramped from 0 V in 1 us, code 512 (row 50 us, target
-40 us):
+40 us), from the sign-off run of 0de98ba:
 
 | corner | time (us) | end level against 0.400 V + 512 VREF / 425 (LSB) |
 |---|---|---|
-| tt | 23.4 | -0.03 |
-| ss_cold | 25.1 | +0.05 |
-| ss_hot | 31.6 | -0.36 |
-| ff_cold | 16.9 | +0.10 |
+| tt | 22.0 | +0.11 |
+| ss_cold | 25.2 | +0.05 |
+| ss_hot | 28.8 | +0.04 |
+| ff_cold | 16.2 | +0.13 |
 
 A boost adds 4 uA to the V-to-I amplifier's tail until the cell current,
 sensed on NU, passes about 1 uA, because while PG slews only about 0.3 uA of
