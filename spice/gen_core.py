@@ -44,10 +44,13 @@ def main():
     w(".subckt gouri_core VDD VSS VREF IBIAS")
     for r in rows([f"T{i}" for i in range(N_CELLS)]):
         w("+ " + r)
-    w("+ S0 S1 S2 S3 VOUT")
+    w("+ S0 S1 S2 S3 FAST VOUT")
     w("")
     w("* bias and current cells")
-    w("XBIAS VDD VSS VREF IBIAS VB_SRC VB_CAS IB_AMP gouri_bias")
+    w("* fast mode of the vb_src loop: two kit inverters give a true and a complement line")
+    w("XFI FAST VSS VSS VDD VDD FASTB sky130_fd_sc_hd__inv_1")
+    w("XFD FASTB VSS VSS VDD VDD FASTD sky130_fd_sc_hd__inv_1")
+    w("XBIAS VDD VSS VREF IBIAS FASTD FASTB VB_SRC VB_CAS IB_AMP gouri_bias")
     w("XARR VSS VB_SRC VB_CAS")
     for r in rows([f"C{i}" for i in range(64)]):
         w("+ " + r)

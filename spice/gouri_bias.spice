@@ -1,4 +1,4 @@
-.subckt gouri_bias VDD VSS VREF IBIAS VB_SRC VB_CAS IB_AMP
+.subckt gouri_bias VDD VSS VREF IBIAS FAST FASTB VB_SRC VB_CAS IB_AMP
 
 * ibias diode
 * l = 4 for mirror accuracy, w/l 0.5 holds the pin near 0.73 v

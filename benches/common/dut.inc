@@ -10,7 +10,7 @@ Xcore VDD 0 VREF IBIAS
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
 + T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62
-+ S0 S1 S2 S3 VOUT gouri_core
++ S0 S1 S2 S3 FAST VOUT gouri_core
 
 * load
 Rload VOUT 0 10k

@@ -8,7 +8,8 @@ GOURI model block: the output amplifier's input error over its output range
 Vdd VDD 0 {vdd}
 Vref VREF 0 0.41565
 Iibias VDD IBIAS dc 10u
-Xbias VDD 0 VREF IBIAS VB_SRC VB_CAS IB_AMP gouri_bias
+* the vb_src loop in its slow mode, as in operation
+Xbias VDD 0 VREF IBIAS 0 VDD VB_SRC VB_CAS IB_AMP gouri_bias
 Vcm VP 0 dc 0.4
 XAMP VDD 0 VP SUM VOUT IB_AMP gouri_amp
 XRFB VOUT SUM 0 gouri_rfb

@@ -8,7 +8,8 @@ Vref VREF 0 0.41565
 Iibias VDD IBIAS dc 10u
 * the output amplifier's bias diode sits near 0.6 v
 Vibamp IB_AMP 0 dc 0.6
-Xbias VDD 0 VREF IBIAS VB_SRC VB_CAS IB_AMP gouri_bias
+* the vb_src loop in its slow mode, as in operation
+Xbias VDD 0 VREF IBIAS 0 VDD VB_SRC VB_CAS IB_AMP gouri_bias
 
 XARR 0 VB_SRC VB_CAS
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
