@@ -1,4 +1,4 @@
-GOURI bias: R_bias against VREF and the VB_SRC trim's distance from its range ends
+GOURI bias: R_bias against VREF, the VB_SRC loop's balance and its distance from its range ends
 * one operating point at code 512 with the drives held static (STATIC high, RST_N low)
 .include benches/common/dut.inc
 .include benches/common/static.inc
@@ -18,8 +18,10 @@ strcmp same "$curplot" "$prev"
 if $same = 0
   echo "rbias_err_mv = nan"
   echo "rb82_err_mv = nan"
-  echo "o1_low_margin_mv = nan"
-  echo "o1_high_margin_mv = nan"
+  echo "g2_high_margin_mv = nan"
+  echo "g2p_sink_margin_mv = nan"
+  echo "tail_margin_mv = nan"
+  echo "loop_margin_mv = nan"
   echo "replica_d_err_mv = nan"
 else
   let vr = v(vref)
@@ -28,15 +30,27 @@ else
   let e = (v(xcore.xbias.rb82) - vr * 82 / 85) * 1000
   echo "rb82_err_mv = $&e"
 
-  * low end: o1 on its floor clamp xo1cl, at vb_cas less the clamp's threshold,
-  * which o1 meets before the trim's own current stops
-  let e = (v(xcore.xbias.o1) - v(xcore.vb_cas) + @m.xcore.xbias.xo1cl.msky130_fd_pr__nfet_01v8_lvt[vth]) * 1000
-  echo "o1_low_margin_mv = $&e"
+  * the integrator's top: its pmos output leaves saturation at vdd - |vdsat|
+  let e = (v(vdd) - abs(@m.xcore.xbias.xg4o.msky130_fd_pr__pfet_01v8[vdsat]) - v(xcore.xbias.g2)) * 1000
+  echo "g2_high_margin_mv = $&e"
 
-  * high end: the pmos load xa4o leaves saturation at vdd - |vdsat|
-  let e = (v(vdd) - abs(@m.xcore.xbias.xa4o_0.msky130_fd_pr__pfet_01v8[vdsat]) - v(xcore.xbias.o1)) * 1000
-  echo "o1_high_margin_mv = $&e"
+  * the level shift's bottom: the sink under g2l, which g2p follows
+  let e = (@m.xcore.xbias.xns0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xbias.xns0.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  echo "g2p_sink_margin_mv = $&e"
 
+  * the transconductor's tail under its pair
+  let e = (abs(@m.xcore.xbias.xgt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbias.xgt.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+  echo "tail_margin_mv = $&e"
+  let lm = e
+  if v(vdd) - abs(@m.xcore.xbias.xg4o.msky130_fd_pr__pfet_01v8[vdsat]) - v(xcore.xbias.g2) lt lm / 1000
+    let lm = (v(vdd) - abs(@m.xcore.xbias.xg4o.msky130_fd_pr__pfet_01v8[vdsat]) - v(xcore.xbias.g2)) * 1000
+  end
+  if @m.xcore.xbias.xns0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xbias.xns0.msky130_fd_pr__nfet_01v8[vdsat] lt lm / 1000
+    let lm = (@m.xcore.xbias.xns0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xbias.xns0.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  end
+  echo "loop_margin_mv = $&lm"
+
+  * d against rb82 is the loop's balance error: 1 mv is 2 na through r_d
   let e = (v(xcore.xbias.d) - v(xcore.xbias.rb82)) * 1000
   echo "replica_d_err_mv = $&e"
 end

@@ -51,33 +51,41 @@ foreach code 0 512 1023
   alter @i.xcore.istb_amp[acmag] = 0
   destroy all
 end
-* bias loops at code 1023, every cell on
+* bias loops at code 1023, every cell on: the three in operation (slow mode), then the
+* vb_src loop in its fast mode; every pass prints bias_pm_deg, so the lowest one binds
 alter vcode dc = 1023
-foreach lp vi src cas
-  * x, the probe's driving side: RB (V-to-I feedback node), O1 (replica
-  * amplifier's output), VB_CAS (the buffer's output, a port of gouri_bias)
+foreach lp vi src cas fast
+  * x, the probe's driving side: RB (V-to-I feedback node), VB_SRC (at the replica's
+  * gate filter) or VB_CAS (the buffer's output); both are ports of gouri_bias
   strcmp isvi "$lp" "vi"
-  strcmp issrc "$lp" "src"
+  strcmp iscas "$lp" "cas"
+  strcmp isfast "$lp" "fast"
+  set pr = "$lp"
   if $isvi = 0
     set xn = xcore.xbias.rb
   else
-    if $issrc = 0
-      set xn = xcore.xbias.o1
-    else
+    if $iscas = 0
       set xn = xcore.vb_cas
+    else
+      set xn = xcore.vb_src
+      set pr = "src"
     end
   end
-  alter @v.xcore.xbias.vstb_{$lp}[acmag] = 1
-  alter @i.xcore.xbias.istb_{$lp}[acmag] = 0
+  if $isfast = 0
+    alterparam fast = 1
+    reset
+  end
+  alter @v.xcore.xbias.vstb_{$pr}[acmag] = 1
+  alter @i.xcore.xbias.istb_{$pr}[acmag] = 0
   ac dec 40 10 1g
   set p1 = "$curplot"
   let vx = v($xn)
-  let ii = i(v.xcore.xbias.vstb_{$lp})
-  alter @v.xcore.xbias.vstb_{$lp}[acmag] = 0
-  alter @i.xcore.xbias.istb_{$lp}[acmag] = 1
+  let ii = i(v.xcore.xbias.vstb_{$pr})
+  alter @v.xcore.xbias.vstb_{$pr}[acmag] = 0
+  alter @i.xcore.xbias.istb_{$pr}[acmag] = 1
   ac dec 40 10 1g
   let vx2 = v($xn)
-  let ii2 = i(v.xcore.xbias.vstb_{$lp})
+  let ii2 = i(v.xcore.xbias.vstb_{$pr})
   let tl = -1 / (1 - 1 / (2 * ({$p1}.ii * vx2 - {$p1}.vx * ii2) + {$p1}.vx + ii2))
   let tdb = db(tl)
   let tph = cph(tl) * 180 / pi
@@ -87,16 +95,18 @@ foreach lp vi src cas
   meas ac ph find tph at=fu
   if fu gt 0 & ph gt -1e8
     let pm = 180 + ph
-    let fumhz = fu / 1e6
+    let fukhz = fu / 1e3
     echo "bias_pm_deg = $&pm"
     echo "bias_pm_deg_{$lp} = $&pm"
-    echo "bias_ugf_mhz_{$lp} = $&fumhz"
+    echo "bias_ugf_khz_{$lp} = $&fukhz"
   else
     echo "bias_pm_deg = nan"
   end
-  alter @i.xcore.xbias.istb_{$lp}[acmag] = 0
+  alter @i.xcore.xbias.istb_{$pr}[acmag] = 0
   destroy all
 end
+alterparam fast = 0
+reset
 * tail headroom at code 0
 alter vcode dc = 0
 set prev = "$curplot"
@@ -109,8 +119,8 @@ else
   echo "tail_headroom_amp_v = $&hd"
   let hd = abs(@m.xcore.xbias.xpt1_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbias.xpt1_0.msky130_fd_pr__pfet_01v8[vdsat])
   echo "tail_headroom_vi_v = $&hd"
-  let hd = abs(@m.xcore.xbias.xpt2_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbias.xpt2_0.msky130_fd_pr__pfet_01v8[vdsat])
-  echo "tail_headroom_a2_v = $&hd"
+  let hd = abs(@m.xcore.xbias.xgt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xbias.xgt.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "tail_headroom_loop_v = $&hd"
   let hd = abs(@m.xcore.xbias.xnct0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xbias.xnct0.msky130_fd_pr__nfet_01v8[vdsat])
   echo "tail_headroom_cas_v = $&hd"
   let vb = v(xcore.vb_src)

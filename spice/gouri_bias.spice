@@ -54,11 +54,11 @@ XPL6 PG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XPL7 PG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 * start-up tail boost
 * tv rests on ov while pg slews, so little of the tail reaches the miller capacitor.
-* 4 ua more flows until iu, sensed on nu and not on pg, passes about 1 ua.
+* 4 ua more flows until iu, sensed on the vb_cas reference's diode vd0, passes about 1 ua.
 * two vbp units, the 1 ua threshold
 XSR START VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
-* one sink diode's size, so it carries iu
-XSN START NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8
+* half of vd0's diodes at their length, so it carries iu
+XSN START VD0 VSS VSS sky130_fd_pr__nfet_01v8 w=11.2 l=20
 * eight vbp units, 4 ua
 XBT BOOST VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4
 * lvt for its gate drive over tv at ss_cold
@@ -82,27 +82,12 @@ XPC1 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=3
 XPC2 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPC3 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPC4 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* coarse stack current, 4 iu
-XPU0 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPU1 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPU2 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPU3 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* sink reference, 4 iu into four diodes
-* four units halve the diode noise that the sink mirrors
-XPN0 NU PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPN1 NU PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPN2 NU PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPN3 NU PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNU0 NU NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8
-XNU1 NU NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8
-XNU2 NU NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8
-XNU3 NU NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8
 * vb_cas reference, 2 iu
 XPV0 VC0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPV1 VC0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * r_bias, 85 ru
-* rb82 is the replica drain's target, rb60 gates the d clamp
+* rb82 is the replica drain's target, rb20 gates the d clamp
 XRB0 RB rb84 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRB1 rb84 rb83 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRB2 rb83 rb82 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
@@ -222,57 +207,144 @@ XQ4_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 
 XQ4_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQ4_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQC4 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 1.8 pf keeps kicks on d linear, the clamp holds d near 0.75 v at start-up
-XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XDCL VSS rb60 D D sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+* d load, so the loop's first stage is a flat gain g_s r_d of 40 to 70 up to 500 khz
+* its current is the balance error: 1 mv on d is 2 na of the replica's 10 ua
+XRD D rb82 VSS sky130_fd_pr__res_high_po w=0.35 l=497
+XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* replica amplifier
-XPT2_0 TA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
-XPT2_1 TA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
-XPT2_2 TA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
-XPT2_3 TA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
-XA1A OAA rb82 TA TA sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-XA1B OAB D TA TA sky130_fd_pr__pfet_01v8_lvt w=8 l=2
-* long narrow mirrors with low gm for noise and offset, x3 output
-XA2A OAA OAA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
-XA2B OAB OAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
-XA3A_0 O1 OAA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
-XA3A_1 O1 OAA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
-XA3A_2 O1 OAA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
-XA3B OP OAB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
-XA4P OP OP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
-XA4O_0 O1 OP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
-XA4O_1 O1 OP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
-XA4O_2 O1 OP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4
-* ahuja capacitor into qs: no right-half-plane zero, and d's start-up swing stays off o1
-XCM O1 QS sky130_fd_pr__cap_mim_m3_1 w=85 l=85
-* o1 start-up floor, off in operation
-XO1CL VDD VB_CAS O1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
-* trim with 0.5 mohm degeneration, so o1 moves g2 by about 0.035
-XMT G2 O1 NT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XRS NT VSS VSS sky130_fd_pr__res_high_po w=0.35 l=497
+* start-up slew path, fast mode only
+* d clamps near 0.9 v while the replica is short, and the clamp's current, about
+* 10 ua, charges c_int through a 1:3 mirror. the switch cuts the clamp's subthreshold
+* current off d in slow mode, and a regular-threshold clamp keeps it under 10 pa hot
+* in fast mode.
+XDCL CLS rb20 D D sky130_fd_pr__pfet_01v8 w=4 l=1
+XDCS CLS FAST SLD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
+XSL0 SLD SLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1
+XSL1 SLP SLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1
+XSL2 SLP SLP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1
+XSL3 G2 SLP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1
 
-* coarse vb_src
-* cell units in diode at about 1.85 iu, set high so that the trim pulls down
-XK0 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
-XK1 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
-XK2 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
-XK3 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
-XK4 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
-XK5 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
-XK6 VB0 VB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20
-* follower replicas, 1/12 and 1/22.5
-XFR G2 G2 VB0 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
-XPRP0 G2P G2P VB0 VB0 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
-XPRP1 G2P G2P VB0 VB0 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
-* class-ab sink, 2 iu
-* w 8 l 8 keeps the vdsat of w/l 1 and cuts the flicker
-XNS0 G2P NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8
-XNS1 G2P NU VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8
-* gate decoupling, a 50 mv kick couples under 1 mv
-XCG2 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20
-XCG2P G2P VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* follower pair, 55 iu in weak inversion
+* loop transconductor, d against rb82 into c_int
+* 0.2 ua tail in weak inversion in both modes, so the change of mode moves no bias
+XGT TG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10
+* 64 um^2 a device, so its offset costs 2 na of balance a mv
+XG1A GA D TG TG sky130_fd_pr__pfet_01v8_lvt w=16 l=4
+XG1B GB rb82 TG TG sky130_fd_pr__pfet_01v8_lvt w=16 l=4
+* twelve-unit diodes; one output unit each way always reaches c_int, the other
+* eleven only in fast mode and dump to the rails in slow mode, so gm steps by 12
+XG2A0 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2A1 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2A2 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2A3 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2A4 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2A5 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2A6 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2A7 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2A8 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2A9 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2A10 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2A11 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2B0 GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2B1 GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2B2 GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2B3 GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2B4 GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2B5 GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2B6 GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2B7 GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2B8 GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2B9 GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2B10 GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG2B11 GB GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3B0 GP GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3B1 GP GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3B2 GP GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3B3 GP GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3B4 GP GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3B5 GP GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3B6 GP GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3B7 GP GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3B8 GP GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3B9 GP GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3B10 GP GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3B11 GP GB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG4P0 GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4P1 GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4P2 GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4P3 GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4P4 GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4P5 GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4P6 GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4P7 GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4P8 GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4P9 GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4P10 GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4P11 GP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG3A G2 GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG4O G2 GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG3F0 GSN GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3F1 GSN GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3F2 GSN GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3F3 GSN GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3F4 GSN GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3F5 GSN GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3F6 GSN GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3F7 GSN GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3F8 GSN GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3F9 GSN GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG3F10 GSN GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
+XG4F0 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4F1 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4F2 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4F3 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4F4 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4F5 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4F6 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4F7 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4F8 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4F9 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+XG4F10 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
+* steering switches: transmission gates onto c_int, whose two halves' charges cancel
+XGNN G2 FAST GSN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
+XGNP G2 FASTB GSN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2
+XGPN G2 FAST GSP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
+XGPP G2 FASTB GSP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2
+XGND VDD FAST GSN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2
+XGPD VSS FAST GSP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2
+
+* c_int, the loop's one integrating node, on the follower's gate
+XCI0 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+XCI1 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+XCI2 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+XCI3 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+XCI4 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+XCI5 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+XCI6 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+XCI7 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+XCI8 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+XCI9 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+
+* level shift to the pmos half, follower replicas 1/12 and 1/22.5
+* g2 carries no dc current, so the replica follower's drain goes to vdd
+XFR VDD G2 X VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
+XPRP0 X G2L G2L X sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
+XPRP1 X G2L G2L X sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
+* three ibias units, 6 ua
+XNS0 G2L IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
+XNS1 G2L IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
+XNS2 G2L IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
+* the shift's noise reaches g2p through 2 mohm and 40 pf to g2, a 2 khz pole;
+* half of g2p's noise would reach vb_src. fast mode shorts the resistor, so g2p
+* starts with g2, and a half-size dummy takes back the switch's charge.
+XRG2 G2L G2P VSS sky130_fd_pr__res_high_po w=0.35 l=1988
+XG2S G2L FAST G2P VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5
+XG2D G2P FASTB G2P VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XCS0 G2P G2 G2P VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+XCS1 G2P G2 G2P VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+XCS2 G2P G2 G2P VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+XCS3 G2P G2 G2P VSS sky130_fd_pr__nfet_01v8 w=60 l=20
+
+* follower pair, about 100 ua in weak inversion
 * class ab sinks a kick's return as fast as its draw was sourced
 XF VDD G2 VB_SRC VSS sky130_fd_pr__nfet_01v8_lvt w=192 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6
 XP VSS G2P VB_SRC VB_SRC sky130_fd_pr__pfet_01v8_lvt w=720 l=0.5 ad=104.4 as=104.4 pd=720.6 ps=720.6

@@ -12,7 +12,7 @@ import sys
 PROBES = [
     ("amp", "gouri_core", "XAMP", 4, "SUM"),
     ("vi", "gouri_bias", "XV1B", 2, "RB"),
-    ("src", "gouri_bias", "XMT", 2, "O1"),
+    ("src", "gouri_bias", "XRF", 1, "VB_SRC"),
     ("cas", "gouri_bias", "XC1B", 2, "VB_CAS"),
 ]
 

@@ -15,31 +15,31 @@
 .param seed4=0.4155
 .nodeset v(xcore.xbias.rb)={seed4}
 
-* vb_src trim loop
-.param seed5=0.4011
+* vb_src loop
+.param seed5=0.4029
 .nodeset v(xcore.xbias.d)={seed5}
 .param seed6=0.2687
 .nodeset v(xcore.xbias.qs)={seed6}
 .param seed7=0.6696
 .nodeset v(xcore.xbias.vbr)={seed7}
-.param seed8=0.5191
-.nodeset v(xcore.xbias.o1)={seed8}
-.param seed9=0.5657
-.nodeset v(xcore.xbias.op)={seed9}
-.param seed10=0.8161
-.nodeset v(xcore.xbias.oaa)={seed10}
-.param seed11=0.8158
-.nodeset v(xcore.xbias.oab)={seed11}
-.param seed12=0.9533
-.nodeset v(xcore.xbias.ta)={seed12}
-.param seed13=1.2771
-.nodeset v(xcore.xbias.g2)={seed13}
-.param seed14=0.2882
+.param seed8=0.7444
+.nodeset v(xcore.xbias.tg)={seed8}
+.param seed9=0.4538
+.nodeset v(xcore.xbias.ga)={seed9}
+.param seed10=0.4555
+.nodeset v(xcore.xbias.gb)={seed10}
+.param seed11=1.2500
+.nodeset v(xcore.xbias.gp)={seed11}
+.param seed12=1.2817
+.nodeset v(xcore.xbias.g2)={seed12}
+.param seed13=0.2823
+.nodeset v(xcore.xbias.g2l)={seed13}
+.param seed14=0.2823
 .nodeset v(xcore.xbias.g2p)={seed14}
-.param seed15=0.6721
-.nodeset v(xcore.xbias.vb0)={seed15}
-.param seed16=0.6474
-.nodeset v(xcore.xbias.nu)={seed16}
+.param seed15=0.6908
+.nodeset v(xcore.xbias.x)={seed15}
+.param seed16=1.0179
+.nodeset v(xcore.xbias.gsp)={seed16}
 
 * bias lines
 .param seed17=0.6696
@@ -73,5 +73,5 @@
 
 * the same nodes in seed order, for the benches' control blocks
 .control
-set seed_nodes = ( xcore.xbias.pg xcore.xbias.ov xcore.xbias.ova xcore.xbias.tv xcore.xbias.rb xcore.xbias.d xcore.xbias.qs xcore.xbias.vbr xcore.xbias.o1 xcore.xbias.op xcore.xbias.oaa xcore.xbias.oab xcore.xbias.ta xcore.xbias.g2 xcore.xbias.g2p xcore.xbias.vb0 xcore.xbias.nu xcore.vb_src xcore.vb_cas xcore.ib_amp xcore.xamp.tail xcore.xamp.c1 xcore.xamp.c2 xcore.xamp.d2 xcore.xamp.x xcore.xamp.m3 xcore.xamp.m4 xcore.sum xcore.vpf vout )
+set seed_nodes = ( xcore.xbias.pg xcore.xbias.ov xcore.xbias.ova xcore.xbias.tv xcore.xbias.rb xcore.xbias.d xcore.xbias.qs xcore.xbias.vbr xcore.xbias.tg xcore.xbias.ga xcore.xbias.gb xcore.xbias.gp xcore.xbias.g2 xcore.xbias.g2l xcore.xbias.g2p xcore.xbias.x xcore.xbias.gsp xcore.vb_src xcore.vb_cas xcore.ib_amp xcore.xamp.tail xcore.xamp.c1 xcore.xamp.c2 xcore.xamp.d2 xcore.xamp.x xcore.xamp.m3 xcore.xamp.m4 xcore.sum xcore.vpf vout )
 .endc
