@@ -1,11 +1,23 @@
-module gouri_logic (
+module gouri_logic #(
+    // the product counts from 0, and only the bench's wrapper presets the count
+    parameter int unsigned COUNT_START = 0
+) (
     input  logic        CLK,
     input  logic        RST_N,
     input  logic [9:0]  D,
     output logic [62:0] T,
-    output logic [3:0]  S
+    output logic [3:0]  S,
+    output logic        FAST
 );
+    localparam int unsigned N_FAST = 128;
+    localparam int unsigned COUNT_BITS = $clog2(N_FAST);
+
     logic [62:0] t_next;
+    logic [COUNT_BITS-1:0] count;
+
+    if (COUNT_START >= N_FAST) begin : count_start_check
+        $error("COUNT_START must be below N_FAST");
+    end
 
     // The decoder sits ahead of the register, so T leaves straight from flip-flops on
     // one clock edge and no decoder hazard reaches the cells at the major carry.
@@ -22,6 +34,19 @@ module gouri_logic (
         end else begin
             T <= t_next;
             S <= D[3:0];
+        end
+    end
+
+    // FAST falls on the N_FAST-th edge after reset and the counter then holds.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            count <= COUNT_BITS'(COUNT_START);
+            FAST  <= 1'b1;
+        end else if (FAST) begin
+            if (count == COUNT_BITS'(N_FAST - 1))
+                FAST <= 1'b0;
+            else
+                count <= count + 1'b1;
         end
     end
 endmodule

@@ -6,6 +6,7 @@ module gouri_logic_reset_tb;
     logic [9:0]  d;
     logic [62:0] t;
     logic [3:0]  s;
+    logic        fast;
 
     int unsigned unknown_outputs;
     int unsigned failures;
@@ -15,10 +16,11 @@ module gouri_logic_reset_tb;
         .RST_N (rst_n),
         .D     (d),
         .T     (t),
-        .S     (s)
+        .S     (s),
+        .FAST  (fast)
     );
 
-    // every output bit known and at code 0
+    // every output bit known, at code 0 and in the fast mode
     task automatic check_cleared(input string step);
         int unknown;
         unknown = 0;
@@ -28,10 +30,12 @@ module gouri_logic_reset_tb;
         for (int i = 0; i < 4; i++)
             if ($isunknown(s[i]))
                 unknown++;
+        if ($isunknown(fast))
+            unknown++;
         unknown_outputs += unknown;
-        if (unknown != 0 || t !== '0 || s !== '0) begin
+        if (unknown != 0 || t !== '0 || s !== '0 || fast !== 1'b1) begin
             failures++;
-            $display("not cleared (%s): T %b S %b", step, t, s);
+            $display("not cleared (%s): T %b S %b FAST %b", step, t, s, fast);
         end
     endtask
 
@@ -106,6 +110,30 @@ module gouri_logic_reset_tb;
         rst_n = 1'b0;
         #1;
         check_cleared("clock unknown");
+
+        // the count after reset does not depend on D, so FAST stays known with D
+        // unknown and falls on the 128th edge
+        clk = 1'b0;
+        d = 'x;
+        #1;
+        rst_n = 1'b1;
+        for (int edge_index = 1; edge_index <= 130; edge_index++) begin
+            #1;
+            clk = 1'b1;
+            #1;
+            clk = 1'b0;
+            if ($isunknown(fast)) begin
+                unknown_outputs++;
+                failures++;
+                $display("FAST unknown on edge %0d", edge_index);
+            end else if (fast !== (edge_index < 128)) begin
+                failures++;
+                $display("FAST %b on edge %0d", fast, edge_index);
+            end
+        end
+        rst_n = 1'b0;
+        #1;
+        check_cleared("reset after the count");
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);

@@ -1,16 +1,23 @@
 module gouri_logic_tb;
     localparam int RANDOM_CODES = 20000;
     localparam logic [31:0] RANDOM_SEED = 32'h2545_f491;
+    localparam int N_FAST = 128;
+    localparam int PRESET_START = 127;
 
     logic        clk;
     logic        rst_n;
     logic [9:0]  d;
     logic [62:0] t;
     logic [3:0]  s;
+    logic        fast;
+    logic        fast_preset;
 
     int unsigned failures;
     int unsigned checks;
     logic [9:0]  expected_code;
+    int unsigned edges_after_reset;
+    int          fall_edge;
+    int          preset_fall_edge;
     logic [31:0] random_state;
 
     gouri_logic dut (
@@ -18,7 +25,18 @@ module gouri_logic_tb;
         .RST_N (rst_n),
         .D     (d),
         .T     (t),
-        .S     (s)
+        .S     (s),
+        .FAST  (fast)
+    );
+
+    // the d_cosim wrapper's preset copy, whose T and S are not used
+    gouri_logic #(.COUNT_START(PRESET_START)) preset_dut (
+        .CLK   (clk),
+        .RST_N (rst_n),
+        .D     (d),
+        .T     (),
+        .S     (),
+        .FAST  (fast_preset)
     );
 
     // reference model
@@ -43,8 +61,12 @@ module gouri_logic_tb;
     task automatic check(input string step);
         logic [62:0] t_expected;
         logic [3:0]  s_expected;
+        logic        fast_expected;
+        logic        preset_expected;
         t_expected = thermometer(expected_code);
         s_expected = tap(expected_code);
+        fast_expected = edges_after_reset < N_FAST;
+        preset_expected = edges_after_reset < N_FAST - PRESET_START;
         checks++;
         if (t !== t_expected || s !== s_expected) begin
             failures++;
@@ -52,6 +74,18 @@ module gouri_logic_tb;
                 $display("mismatch (%s) at code %0d: T %h S %h, expected T %h S %h",
                          step, expected_code, t, s, t_expected, s_expected);
         end
+        if (fast !== fast_expected || fast_preset !== preset_expected) begin
+            failures++;
+            if (failures <= 10)
+                $display("mismatch (%s) %0d edges after reset: FAST %b preset %b, expected %b %b",
+                         step, edges_after_reset, fast, fast_preset, fast_expected,
+                         preset_expected);
+        end
+    endtask
+
+    task automatic count_edge();
+        if (rst_n === 1'b1 && edges_after_reset < N_FAST)
+            edges_after_reset++;
     endtask
 
     // D changes while the clock is low, and the outputs must hold until the edge
@@ -63,6 +97,7 @@ module gouri_logic_tb;
         #1;
         if (rst_n === 1'b1)
             expected_code = code;
+        count_edge();
         check("after edge");
         #2;
         clk = 1'b0;
@@ -72,6 +107,7 @@ module gouri_logic_tb;
         #1;
         rst_n = 1'b0;
         expected_code = '0;
+        edges_after_reset = 0;
         #1;
         check("reset asserted");
     endtask
@@ -83,6 +119,28 @@ module gouri_logic_tb;
         check("reset released");
     endtask
 
+    // the edge after reset on which each FAST fell, or -1
+    task automatic count_to_fall(input int edges);
+        fall_edge = -1;
+        preset_fall_edge = -1;
+        for (int edge_index = 1; edge_index <= edges; edge_index++) begin
+            clock_in(10'(edge_index));
+            if (fall_edge < 0 && fast === 1'b0)
+                fall_edge = edge_index;
+            if (preset_fall_edge < 0 && fast_preset === 1'b0)
+                preset_fall_edge = edge_index;
+        end
+    endtask
+
+    task automatic check_fall(input string step);
+        checks++;
+        if (fall_edge != N_FAST || preset_fall_edge != N_FAST - PRESET_START) begin
+            failures++;
+            $display("count (%s): FAST fell on edge %0d and the preset on %0d, expected %0d and %0d",
+                     step, fall_edge, preset_fall_edge, N_FAST, N_FAST - PRESET_START);
+        end
+    endtask
+
     initial begin
         failures = 0;
         checks = 0;
@@ -90,11 +148,30 @@ module gouri_logic_tb;
         rst_n = 1'b1;
         d = '0;
         expected_code = '0;
+        edges_after_reset = 0;
 
         // power-up reset
         #1;
         assert_reset();
         clock_in(10'd1023);
+        release_reset();
+
+        // the whole count, then FAST stays low
+        count_to_fall(N_FAST + 200);
+        check_fall("after power-up");
+
+        // a reset in the middle of the count restarts it
+        assert_reset();
+        release_reset();
+        count_to_fall(N_FAST / 2);
+        assert_reset();
+        clock_in(10'd300);
+        release_reset();
+        count_to_fall(N_FAST + 20);
+        check_fall("reset in the middle of the count");
+
+        // a reset after the count enters the fast mode again
+        assert_reset();
         release_reset();
 
         // every code, up and then down
@@ -132,9 +209,11 @@ module gouri_logic_tb;
         clk = 1'b1;
         expected_code = d;
         #1;
+        count_edge();
         check("after edge");
         rst_n = 1'b0;
         expected_code = '0;
+        edges_after_reset = 0;
         #1;
         check("reset asserted");
         #1;
