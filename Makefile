@@ -17,10 +17,14 @@ all: cosim netlists layout venv
 
 # vlnggen names its library after a .v source; with .sv sources it writes ".so",
 # which is renamed here.
+# Verilator starts every signal at 0, so a reset held low from time 0 would give no
+# negedge and the logic would leave reset with FAST low and the count unloaded.
+# --x-initial-edge makes the first evaluation an edge. The "--" stops ngspice
+# from taking Verilator's options as its own.
 cosim: $(COSIM)
 $(COSIM): $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && $(NGSPICE) $(VLNGGEN) $(addprefix $(CURDIR)/,rtl/gouri_cosim.sv rtl/gouri_logic.sv) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	cd build/cosim && $(NGSPICE) -- $(VLNGGEN) --x-initial-edge $(addprefix $(CURDIR)/,rtl/gouri_cosim.sv rtl/gouri_logic.sv) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; echo "vlnggen made no library"; exit 1; }
 	mv build/cosim/.so $@
 
