@@ -305,12 +305,12 @@ XG4F8 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XG4F9 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XG4F10 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 * steering switches: transmission gates onto c_int, whose two halves' charges cancel
-XGNN G2 FAST GSN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
-XGNP G2 FASTB GSN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2
-XGPN G2 FAST GSP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
-XGPP G2 FASTB GSP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2
-XGND VDD FAST GSN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2
-XGPD VSS FAST GSP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2
+XGNN G2 FAST GSN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XGNP G2 FASTB GSN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XGPN G2 FAST GSP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XGPP G2 FASTB GSP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XGND VDD FAST GSN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XGPD VSS FAST GSP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 
 * c_int, the loop's one integrating node, on the follower's gate
 XCI0 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20

@@ -82,8 +82,10 @@ def main():
     for k in range(4):
         w(f"BS{k} sp{k} sl{k} V = v(STATIC) > 0.5 ? v(d{k}) : 0")
     w("* FAST is selected here, not added, because the logic holds it high in reset,")
-    w("* and it comes inverted from d_cosim, whose outputs are low at the operating point")
-    w("BF fp 0 V = v(STATIC) > 0.5 ? {vdd * fast} : {vdd} - v(fl_n)")
+    w("* and it comes inverted from d_cosim, whose outputs are low at the operating point.")
+    w("* with fast_preset high it follows the parameter from the operating point on, so a")
+    w("* bench that starts there never changes mode.")
+    w("BF fp 0 V = max(v(STATIC) > 0.5, {fast_preset} > 0.5) ? {vdd * fast} : {vdd} - v(fl_n)")
     w("* output stage: a kit buffer a line, so each driver sees a real edge and source")
     for i in range(N_T):
         w(f"XBT{i} tp{i} 0 0 VDD VDD T{i} sky130_fd_sc_hd__buf_1")
