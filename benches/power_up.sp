@@ -1,10 +1,13 @@
 GOURI power_up: supply ramped from 0 V in 1 us, code 512 held
 * the bias current follows the supply (dut.inc), and the logic leaves reset at 2 us.
+* The logic runs its whole count, so FAST falls on the 128th clock edge near 66 us
+* and the run ends over 100 us after it.
 * An end level more than 20 LSB from 0.400 V + 512 VREF / 425 gives no time, so a
 * stuck circuit cannot pass by settling somewhere else.
 .include benches/common/dut.inc
 .include benches/common/logic.inc
 .include spice/gouri_core.spice
+.param fast_preset=0
 Vdd VDD 0 PWL(0 0 1u {vdd})
 .param t0=2.5u tclk=500n
 Vclk CLK 0 PULSE(0 {vdd} {t0} 50p 50p {tclk/2} {tclk})
@@ -14,17 +17,29 @@ Vcode CODE 0 512
 .option klu
 .control
 set num_threads=1
-save vout
+save vout fast vdd
 set prev = "$curplot"
-tran 10n 80u 0 20n
+tran 10n 170u 0 20n
 strcmp same "$curplot" "$prev"
 if $same = 0
   echo "time_us = nan"
 else
+  * fast mode's end, at half the supply
+  let vdd_end = -1e9
+  let tfast = -1
+  meas tran vdd_end find v(vdd) at=170u
+  let half = vdd_end / 2
+  meas tran tfast when v(fast)=$&half fall=1
+  if tfast lt 0
+    echo "fast_off_us = nan"
+  else
+    let fast_off = tfast * 1e6
+    echo "fast_off_us = $&fast_off"
+  end
   let lsb = 0.41565 / 425
   let ideal = 0.400 + 512 * lsb
   let vend = -1e9
-  meas tran vend find v(vout) at=80u
+  meas tran vend find v(vout) at=170u
   let err = (vend - ideal) / lsb
   if vend = -1e9
     echo "time_us = nan"
@@ -38,8 +53,8 @@ else
       let lo = vend - lsb
       let thi = -1
       let tlo = -1
-      meas tran thi when v(vout)=$&hi cross=LAST from=0 to=80u
-      meas tran tlo when v(vout)=$&lo cross=LAST from=0 to=80u
+      meas tran thi when v(vout)=$&hi cross=LAST from=0 to=170u
+      meas tran tlo when v(vout)=$&lo cross=LAST from=0 to=170u
       let tl = thi
       if tlo gt tl
         let tl = tlo
