@@ -621,6 +621,21 @@ model_check --corner CORNER` on the tree at that note) or the long record.
     and carry-target leaves the pending list. The carries bench's bow
     of 0.405 LSB at ss_hot stays printed as that bench's figure, which
     assumes uniform string steps (note 70).
+77. **The logic left reset in the slow mode under d_cosim.** In a
+    scratch transient of the logic's bench fixture alone, with RST_N low
+    from time 0, FAST read low through reset and never fell. Verilator
+    starts every signal at 0 and runs `negedge RST_N` only on a change,
+    so the reset branch never ran and FAST and the count kept 0. T and S
+    also reset to 0, which is why the fault did not show before. Fix:
+    `make cosim` passes `--x-initial-edge` to Verilator, which makes the
+    first evaluation an edge. It goes after `--`, because ngspice takes
+    it as its own option otherwise and Verilator never sees it. d_cosim
+    also holds every output low at the operating point, before its first
+    time step, so FAST leaves the wrapper inverted and the fixture turns
+    it back. The operating point then has the fast mode that reset sets.
+    In the same scratch transient at tt, FAST falls at 66.0 us with the
+    whole count (the 128th edge from 2.5 us) and at 2.50 us with the
+    preset.
 
 ## Operating points and the bias at the crossings
 
