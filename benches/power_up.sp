@@ -7,7 +7,7 @@ GOURI power_up: supply ramped from 0 V in 1 us, code 512 held
 .include benches/common/dut.inc
 .include benches/common/logic.inc
 .include spice/gouri_core.spice
-.param fast_preset=0
+.param fast_fixed=0
 Vdd VDD 0 PWL(0 0 1u {vdd})
 .param t0=2.5u tclk=500n
 Vclk CLK 0 PULSE(0 {vdd} {t0} 50p 50p {tclk/2} {tclk})
@@ -64,6 +64,17 @@ else
       else
         let tus = tl * 1e6
         echo "time_us = $&tus"
+      end
+
+      * the change of mode: the level 1 us before FAST falls against the end level
+      if tfast gt 0
+        let tpre = tfast - 1u
+        let vpre = -1e9
+        meas tran vpre find v(vout) at=$&tpre
+        let step = (vend - vpre) / lsb
+        echo "mode_step_lsb = $&step"
+      else
+        echo "mode_step_lsb = nan"
       end
     end
   end

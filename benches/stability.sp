@@ -54,6 +54,7 @@ end
 * bias loops at code 1023, every cell on: the three in operation (slow mode), then the
 * vb_src loop in its fast mode; every pass prints bias_pm_deg, so the lowest one binds
 alter vcode dc = 1023
+set fsrc = 1e30
 foreach lp vi src cas fast
   * x, the probe's driving side: RB (V-to-I feedback node), VB_SRC (at the replica's
   * gate filter) or VB_CAS (the buffer's output); both are ports of gouri_bias
@@ -99,6 +100,14 @@ foreach lp vi src cas fast
     echo "bias_pm_deg = $&pm"
     echo "bias_pm_deg_{$lp} = $&pm"
     echo "bias_ugf_khz_{$lp} = $&fukhz"
+    strcmp issrc "$lp" "src"
+    if $issrc = 0
+      set fsrc = "$&fu"
+    end
+    if $isfast = 0
+      let ratio = fu / $fsrc
+      echo "bias_fast_ratio = $&ratio"
+    end
   else
     echo "bias_pm_deg = nan"
   end

@@ -1,7 +1,4 @@
-module gouri_logic #(
-    // the product counts from 0, and only the bench's wrapper presets the count
-    parameter int unsigned COUNT_START = 0
-) (
+module gouri_logic (
     input  logic        CLK,
     input  logic        RST_N,
     input  logic [9:0]  D,
@@ -14,10 +11,6 @@ module gouri_logic #(
 
     logic [62:0] t_next;
     logic [COUNT_BITS-1:0] count;
-
-    if (COUNT_START >= N_FAST) begin : count_start_check
-        $error("COUNT_START must be below N_FAST");
-    end
 
     // The decoder sits ahead of the register, so T leaves straight from flip-flops on
     // one clock edge and no decoder hazard reaches the cells at the major carry.
@@ -40,7 +33,7 @@ module gouri_logic #(
     // FAST falls on the N_FAST-th edge after reset and the counter then holds.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            count <= COUNT_BITS'(COUNT_START);
+            count <= '0;
             FAST  <= 1'b1;
         end else if (FAST) begin
             if (count == COUNT_BITS'(N_FAST - 1))

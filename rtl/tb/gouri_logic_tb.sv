@@ -2,7 +2,6 @@ module gouri_logic_tb;
     localparam int RANDOM_CODES = 20000;
     localparam logic [31:0] RANDOM_SEED = 32'h2545_f491;
     localparam int N_FAST = 128;
-    localparam int PRESET_START = 127;
 
     logic        clk;
     logic        rst_n;
@@ -10,14 +9,12 @@ module gouri_logic_tb;
     logic [62:0] t;
     logic [3:0]  s;
     logic        fast;
-    logic        fast_preset;
 
     int unsigned failures;
     int unsigned checks;
     logic [9:0]  expected_code;
     int unsigned edges_after_reset;
     int          fall_edge;
-    int          preset_fall_edge;
     logic [31:0] random_state;
 
     gouri_logic dut (
@@ -27,16 +24,6 @@ module gouri_logic_tb;
         .T     (t),
         .S     (s),
         .FAST  (fast)
-    );
-
-    // the d_cosim wrapper's preset copy, whose T and S are not used
-    gouri_logic #(.COUNT_START(PRESET_START)) preset_dut (
-        .CLK   (clk),
-        .RST_N (rst_n),
-        .D     (d),
-        .T     (),
-        .S     (),
-        .FAST  (fast_preset)
     );
 
     // reference model
@@ -62,11 +49,9 @@ module gouri_logic_tb;
         logic [62:0] t_expected;
         logic [3:0]  s_expected;
         logic        fast_expected;
-        logic        preset_expected;
         t_expected = thermometer(expected_code);
         s_expected = tap(expected_code);
         fast_expected = edges_after_reset < N_FAST;
-        preset_expected = edges_after_reset < N_FAST - PRESET_START;
         checks++;
         if (t !== t_expected || s !== s_expected) begin
             failures++;
@@ -74,12 +59,11 @@ module gouri_logic_tb;
                 $display("mismatch (%s) at code %0d: T %h S %h, expected T %h S %h",
                          step, expected_code, t, s, t_expected, s_expected);
         end
-        if (fast !== fast_expected || fast_preset !== preset_expected) begin
+        if (fast !== fast_expected) begin
             failures++;
             if (failures <= 10)
-                $display("mismatch (%s) %0d edges after reset: FAST %b preset %b, expected %b %b",
-                         step, edges_after_reset, fast, fast_preset, fast_expected,
-                         preset_expected);
+                $display("mismatch (%s) %0d edges after reset: FAST %b, expected %b",
+                         step, edges_after_reset, fast, fast_expected);
         end
     endtask
 
@@ -119,25 +103,22 @@ module gouri_logic_tb;
         check("reset released");
     endtask
 
-    // the edge after reset on which each FAST fell, or -1
+    // the edge after reset on which FAST fell, or -1
     task automatic count_to_fall(input int edges);
         fall_edge = -1;
-        preset_fall_edge = -1;
         for (int edge_index = 1; edge_index <= edges; edge_index++) begin
             clock_in(10'(edge_index));
             if (fall_edge < 0 && fast === 1'b0)
                 fall_edge = edge_index;
-            if (preset_fall_edge < 0 && fast_preset === 1'b0)
-                preset_fall_edge = edge_index;
         end
     endtask
 
     task automatic check_fall(input string step);
         checks++;
-        if (fall_edge != N_FAST || preset_fall_edge != N_FAST - PRESET_START) begin
+        if (fall_edge != N_FAST) begin
             failures++;
-            $display("count (%s): FAST fell on edge %0d and the preset on %0d, expected %0d and %0d",
-                     step, fall_edge, preset_fall_edge, N_FAST, N_FAST - PRESET_START);
+            $display("count (%s): FAST fell on edge %0d, expected %0d",
+                     step, fall_edge, N_FAST);
         end
     endtask
 

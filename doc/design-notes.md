@@ -634,8 +634,7 @@ model_check --corner CORNER` on the tree at that note) or the long record.
     time step, so FAST leaves the wrapper inverted and the fixture turns
     it back. The operating point then has the fast mode that reset sets.
     In the same scratch transient at tt, FAST falls at 66.0 us with the
-    whole count (the 128th edge from 2.5 us) and at 2.50 us with the
-    preset.
+    whole count (the 128th edge from 2.5 us).
 
 ## Operating points and the bias at the crossings
 
@@ -722,3 +721,85 @@ model_check --corner CORNER` on the tree at that note) or the long record.
     clamp, the replica drain 62 mV above rb82), and at tt, 1.71 V, 85 C
     O1 keeps only 28 mV (bias). That loop is replaced in the bias's
     second version.
+
+## The VB_SRC loop, second version
+
+Figures from scratch copies of the cells bench (gouri_bias with the 64-cell
+array at 0.400 V, every cell on, Tian probe at the replica's gate filter, a
+supply ramp with FAST high for 60 us) unless a bench is named.
+
+78. **Attenuating after D costs balance for every millivolt of offset.**
+    The loop's gain bandwidth is G_s A_f gain / C: with G_s of 85 to
+    140 uS a 5 kHz crossover needs about 1.35 nF of effective capacitance.
+    Any flat attenuation after the replica drain turns the offset of what
+    follows into balance error, V_os / R_D with a resistor R_D on D, and
+    any DC current into the integrating node into an error multiplied by
+    1 / (Gm R_D). Fix: R_D of 0.5 Mohm from D to rb82 (G_s R_D of 40 to
+    70, 1 mV of offset is 2 nA of the replica's 10 uA), an integrating
+    node G2 that carries only gates, and a level shift to the PMOS half
+    through a replica follower whose drain is on VDD, so G2 carries no
+    DC current.
+79. **Switching the transconductor's tail kicked the balance.** With the
+    fast mode made by 1 uA more tail current, the change of mode moved the
+    cell current by 0.2 % (2 LSB at full scale) with a 25 us tail at tt:
+    the sink path has one mirror and the source path two, so they let go
+    of their charge at different rates when the bias falls. Fix: the
+    tail stays at 0.2 uA in both modes and the output units steer: one of
+    twelve each way always reaches C_int, the other eleven reach it only
+    in fast mode and dump to the rails in slow mode. The step fell to
+    under 1e-4 of the cell current.
+80. **NMOS steering switches at 1.28 V.** An NMOS pass device with its
+    gate at VDD dropped 0.24 V at G2 and its resistance cost the fast
+    loop its margin (44 deg). Fix: transmission gates onto C_int, whose
+    halves' charges also cancel, and L 0.5 rather than 2 for a quarter
+    of the channel charge.
+81. **Mirror poles in the fast loop.** Twelve-unit diodes of W 2 L 8 at
+    0.1 uA a side put two poles near 190 kHz in the source path: 44 deg at
+    69 kHz. Fix: W 1 L 4 units, 61 deg.
+82. **The lvt clamp leaked 1 nA at ss_hot.** The start-up clamp on D,
+    gated from rb60, conducted 0.98 nA in fast mode at ss_hot, which moved
+    the balance by 0.75 mV of D between the modes. Fix: a regular-threshold
+    PMOS, gated from rb20 (0.4 pA), and a switch that cuts it in slow
+    mode.
+83. **Degeneration multiplied the mirrors' offset.** A 548 kohm
+    degeneration (for a wider linear range and faster slewing near the
+    end of start-up) raised D's systematic offset from 2.3 to 9.4 mV at
+    ss_hot and the change of mode to 2.4 mV, because each mirror's
+    imbalance now divides by the smaller gm. Reverted.
+84. **The level shift outweighed everything on VB_SRC.** With G2 quiet,
+    VB_SRC carried 35.7 nV/rtHz at 100 kHz at tt, 88 % of it from the
+    level shift that biases the PMOS half (the sink 25 nV, the IBIAS
+    diode 21 nV, the replica follower and diodes 13 nV), which reaches
+    VB_SRC half and half with the NMOS half. 40 pF from G2 to G2P left its
+    pole near 330 kHz. Fix: 2 Mohm between the shift's output and G2P,
+    with the 40 pF to G2, a 2 kHz pole; fast mode shorts the resistor so
+    that G2P starts with G2, and a half-size dummy takes back the switch's
+    charge. VB_SRC then carries 4.3 nV/rtHz at tt and 4.7 at ss_hot.
+85. **The level shift's sink in triode at ss_cold.** G2P sits near 0.15 V
+    at ss_cold, and the IBIAS-density sink kept -30 mV of margin (bias).
+    Fix: its own diode at an eighth of IBIAS's density, 84 mV of margin,
+    still short of the 100 mV target (pending, loop-margin-target).
+86. **A change of mode at the first clock left a tail.** settle, glitch,
+    ramp and power left reset into a preset copy of the logic in the
+    d_cosim wrapper, whose count started at its end, so FAST fell at the
+    first clock edge and the change's charge left VB_SRC
+    13 uV off 3 us after a full-scale step at ss_hot and the rise at
+    402 ns (settle). Fix: with fast_fixed the fixture holds FAST at the
+    bench's parameter from the operating point on, so these benches never
+    change mode, and the preset copy left the wrapper, with the logic's
+    count-start parameter. The rise then takes 381 ns and VB_SRC is
+    within 0.3 uV at 3 us.
+87. **Power-up, attempts 1 to 4: the slew path.** Near the end of
+    start-up the transconductor's 0.2 uA, with C_int of about 105 pF,
+    moves G2 at about 2 mV/us, so the last tens of mV of G2 set the
+    start-up time, in both directions: the clamp's slew overshoots at the
+    fast corners and stops early at ss_cold. Attempt 1 (lvt clamp on rb60,
+    2:3 mirror): about 23 us at tt, but the 1 nA leakage of note 82.
+    Attempt 2 (regular clamp on rb60): 36.1 us at ss_hot and 69.1 us at
+    ss_cold, whose clamp barely opens with D at 1.47 V. Attempt 3 (rb40):
+    31.7, 54.4 and 30.0 us at ss_hot, ss_cold and ff_cold. Attempt 4
+    (rb20, 1:3 mirror, kept): 23.6, 34.2 and 23.4 us, with overshoots of
+    15 to 23 % of the cell current at ss_hot and ff_cold. Each time is the
+    last exit from 1/512 of the end current in the scratch supply ramp.
+    The 25 us target is missed at ss_cold (pending, power-up-target); a
+    wider linear range needs cascoded mirrors first (note 83).
