@@ -143,13 +143,13 @@ clean clone of the commit named in the README's results.
    * - R22
      - at ff, 1.71 V, 85 C with res and cap low the span is 19 LSB short in steady state: R_bias 3.3 mV under VREF and the VB_SRC trim at the end of its range
      - high
-     - the V-to-I is mended (R29); the trim's range is not, and is replaced by the bias's second version with one integrating loop (open: power_up_ff_hot_low and span_ff_hot_low on the pending list while they miss)
-     - bias at every corner (rbias_err_mv, o1_low_margin_mv, o1_high_margin_mv); power_up_ff_hot_low and span_ff_hot_low (project rows at the crossing); ``benches/crossings.toml`` for the other crossings
+     - the V-to-I is mended (R29), and the trim gives way to one integrating loop whose integrator has the whole range (design notes, 78): at the crossing the loop keeps 252 mV from its range ends (bias)
+     - bias at every corner and at the crossing (rbias_err_mv, loop_margin_mv, project rows bias_loop_margin and bias_loop_margin_ff_hot_low); power_up_ff_hot_low and span_ff_hot_low; ``benches/crossings.toml`` for the other crossings
    * - R23
      - output noise of 770 uV rms at ss_hot, code 1023, an 8.4-bit DAC in noise
      - medium
-     - open: the bias's second version filters the reference chain inside one integrating loop and budgets what follows it; the noise rows stay on the pending list
-     - noise at codes 512 and 1023, every corner
+     - one integrating VB_SRC loop crossing over near 6 kHz in operation filters the reference chain, and a 2 kHz filter quiets the level shift after the integrator: 99.8 nV/rtHz and 117 uV at ss_hot, code 1023 (noise, tree of 990272c), against 1448 and 770
+     - noise at codes 512 and 1023, every corner, with the fixture's slow mode (noise_density, noise_total)
    * - R24
      - the period-averaged output of a near-full-scale tone has a second harmonic at -59 dBc, because rising steps drive the cells into triode and falling ones do not
      - medium
@@ -163,13 +163,13 @@ clean clone of the commit named in the README's results.
    * - R26
      - a 5 kHz loop that integrates straight onto the follower's gate needs nanofarads
      - high
-     - open: the bias's second version attenuates ahead of its integrating capacitor, with a switched transconductance for the fast mode
-     - none yet (stability in both modes and power_up with the second bias)
+     - R_D on the replica drain gives a flat first stage, and a 0.2 uA weak-inversion transconductor integrates onto about 100 pF; fast mode steers eleven more of its twelve output units onto C_int, so its bias never changes, and a clamp on D slews G2 in fast mode only (design notes, 78 to 82 and 87)
+     - stability in both modes (bias_pm_deg_src, bias_pm_deg_fast, bias_fast_ratio); power_up with the whole count (power_up, power_up_target, mode_step)
    * - R27
      - noise entering after the integrator, such as the class-AB follower's other bias, is not filtered
      - medium
-     - open: the bias's second version budgets VB_SRC's noise by source
-     - none yet (noise with .noise contributions by device)
+     - the level shift that biases the follower's PMOS half reaches its gate through 2 Mohm and 40 pF to G2, shorted in fast mode; VB_SRC's noise is budgeted by source in the error budget, 4.3 nV/rtHz at tt against 10 (design notes, 84)
+     - .noise of VB_SRC by device in a copy of the cells bench (error budget, the VB_SRC loop); noise
    * - R28
      - holding SUM within 50 mV by the amplifier alone needs 130 to 156 MHz and about 1.1 mW
      - medium
@@ -178,10 +178,10 @@ clean clone of the commit named in the README's results.
    * - R29
      - the V-to-I holds R_bias 3.3 mV low at the crossing and creeps for tens of us; the start-up boost senses NU, which leaves with the class-AB sink branch
      - high
-     - the V-to-I pair's bulk moves to VDD, so it stays saturated when hot, and its nulling resistor grows to 43 um, so the loop's zero leads at every res corner: RB within 0.05 mV of VREF at every corner and crossing, power_up 16.5 us at the crossing against 73.8 (design notes, 75 and 76); the boost's sense stays on NU until the sink branch leaves
-     - bias at every corner (rbias_err_mv); ``benches/crossings.toml`` at four crossings; stability (bias_pm_deg); power_up_ff_hot_low; the boost's sense moves with the bias's second version
+     - the V-to-I pair's bulk moves to VDD, so it stays saturated when hot, and its nulling resistor grows to 43 um, so the loop's zero leads at every res corner: RB within 0.05 mV of VREF at every corner and crossing, power_up 16.5 us at the crossing against 73.8 (design notes, 75 and 76); the boost now senses VD0, the VB_CAS reference's diode, because NU left with the sink branch
+     - bias at every corner (rbias_err_mv); ``benches/crossings.toml`` at four crossings; stability (bias_pm_deg); power_up_ff_hot_low
    * - R30
      - the benches would judge the fast mode of a counted start-up
      - medium
-     - open: the FAST line, the static fixture's drive of it and the d_cosim wrapper's preset arrive with the counted start-up
-     - none yet (noise and stability in their modes, power_up, logic_tb with the count)
+     - the logic drives FAST for 128 CLK periods after RST_N; the static fixture drives FAST from the parameter fast (slow by default, fast in stability's second pass), benches that start from an operating point hold it there (fast_fixed), and power_up alone runs the whole count and ends over 100 us after it (design notes, 77 and 86)
+     - noise and stability in their modes; power_up (fast_off_us, mode_step_lsb); logic_tb with the count, its reset state and a reset in the middle of the count; the fault fast_count_short

@@ -329,13 +329,22 @@ XCI9 VSS G2 VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20
 XFR VDD G2 X VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1
 XPRP0 X G2L G2L X sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
 XPRP1 X G2L G2L X sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
-* 6 ua sink from a diode at an eighth of ibias's density, so that it stays saturated
+* 6 ua sink from a diode at a 32nd of ibias's density, so that it stays saturated
 * with g2l near 0.15 v at ss_cold
 XNLP NL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4
-XNL NL NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+XNL NL NL VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=4
 XNS0 G2L NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
 XNS1 G2L NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
 XNS2 G2L NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+XNS3 G2L NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+XNS4 G2L NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+XNS5 G2L NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+XNS6 G2L NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+XNS7 G2L NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+XNS8 G2L NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+XNS9 G2L NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+XNS10 G2L NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
+XNS11 G2L NL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4
 * the shift's noise reaches g2p through 2 mohm and 40 pf to g2, a 2 khz pole;
 * half of g2p's noise would reach vb_src. fast mode shorts the resistor, so g2p
 * starts with g2, and a half-size dummy takes back the switch's charge.

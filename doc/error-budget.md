@@ -175,6 +175,47 @@ The amplifier's unity-gain frequency at ss_hot, code 1023, is 8.7 MHz, near
 the architecture's floor of 8 MHz. The VB_CAS buffer's tail keeps 118 mV above
 Vdsat at ss_hot; it carries no signal.
 
+## The VB_SRC loop
+
+One loop sets VB_SRC. The five-cell replica sees VB_SRC through its gate
+filter and sinks its current from D, where the PMOS copy sources 5 Iu. R_D
+(0.5 Mohm to rb82) turns the difference into a voltage, a weak-inversion
+transconductor compares D with rb82 and integrates onto C_int on G2, and the
+class-AB follower at the array takes VB_SRC from G2. In fast mode eleven more
+of the transconductor's twelve output units reach C_int.
+
+| stage | value | gain |
+|---|---|---|
+| replica, G_s = 5 gm_cell | 85 to 140 uS | |
+| R_D on D | 0.5 Mohm | G_s R_D = 40 to 70 |
+| transconductor, 0.1 uA a side | gm about 2.9 uS | 1/12 slow, 12/12 fast |
+| C_int on G2 | about 100 pF (ten W 60 L 20 gates) | |
+| follower to VB_SRC | | about 0.85 |
+| replica gate filter | pole near 210 kHz | inside the loop |
+| D with R_D | pole near 400 kHz | inside the loop |
+
+The crossover is G_s R_D Gm A_f / (2 pi C_int): about 6 kHz slow and 70 kHz
+fast. At DC, G2 carries only gates, so the balance error is the
+transconductor's offset over R_D, 2 nA of the replica's 10 uA for each mV
+on D. The systematic part is 1.7 to 5.9 mV over the corners (bias), a gain
+error of 0.3 to 1.2 LSB at full scale, and it is the same in both modes.
+
+VB_SRC noise at 100 kHz, tt, code 1023, by source (.noise of VB_SRC in a
+copy of the cells bench with the array as load, tree of 990272c), budget
+10 nV/rtHz:
+
+| source | nV/rtHz |
+|---|---|
+| follower pair XF, XP | 2.7 |
+| level shift to the PMOS half, with its sink and bias | 2.6 |
+| transconductor (the integrator's output) | 1.2 |
+| reference chain through the loop (V-to-I, mirror, replica, R_D) | 1.7 |
+| root-sum-square | 4.3 |
+
+At ss_hot the sum is 4.7 nV/rtHz. The level shift reaches G2P through
+2 Mohm and 40 pF to G2, a 2 kHz pole. Without that filter it gave 34 nV/rtHz
+(design notes, 84).
+
 ## Start-up
 
 Power_up bench, supply ramped from 0 V in 1 us, code 512 (row 50 us, target
