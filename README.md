@@ -18,10 +18,11 @@ transistor-level sky130_fd_sc_hd switch drivers.
     D[9:0],CLK,RST_N -> [gouri_logic.sv: decoders, then the register] (d_cosim, Verilator)
         T[62:0] -> [gouri_drv x63: sky130_fd_sc_hd cells] -> [gouri_sw x63] --+--> SUM
         S[3:0]  -> [sky130_fd_sc_hd inverters] -> [gouri_tmux 16:1 tree]        |
+        FAST    -> [sky130_fd_sc_hd inverters] -> gouri_bias: the VB_SRC loop's mode
     VREF -+-> [gouri_rstring 16 Ru] taps -> gouri_tmux -> VP -> [64 Ru, C_VP] -> VPF
           |                                      VPF -> (+)[gouri_amp]----------+--> VOUT
           |        bottom <- cell 63                         SUM -> (-)        |
-          +-> [gouri_bias: V-to-I on R_bias, mirror, replica] -> VB_SRC, VB_CAS  R_FB (16 Ru)
+          +-> [gouri_bias: V-to-I on R_bias, mirror, replica loop] -> VB_SRC, VB_CAS  R_FB (16 Ru)
     IBIAS -> [gouri_bias] -> amplifier bias     [gouri_iarray: 64 cascoded cells, drawn]
 
 One block a file in `spice/`: gouri_iarray, gouri_sw, gouri_drv, gouri_rstring,

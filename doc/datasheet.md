@@ -30,6 +30,33 @@ and asynchronous, clears the register to code 0.
 The output settles within 0.5 LSB of its static level less than 400 ns after
 the clock edge for a full-scale step, so a new code can follow every 500 ns.
 
+## Start-up
+
+One loop sets VB_SRC, the current cells' gate line: a five-cell replica fed
+with 5 Iu from the V-to-I's mirror, a transconductor that integrates the
+replica's error onto about 100 pF, and a class-AB follower at the array. It has
+two modes. In operation it crosses over near 6 kHz, so the noise of the
+reference chain above that is filtered. For start-up it runs twelve times
+faster, and a clamp on the replica's drain slews the integrator.
+
+| step | what happens |
+|---|---|
+| supply and IBIAS rise | the V-to-I starts, with a boost on its tail until the cell current passes about 1 uA |
+| RST_N low | the code is 0 and the logic's FAST line is high: the VB_SRC loop is in its fast mode |
+| RST_N high, 128 CLK periods | the fast loop and its slew path bring VB_SRC to its level |
+| 128th CLK edge | FAST falls from a flip-flop and the loop changes to its slow mode |
+
+The output is within 1 LSB of its level before the count ends (power-up row
+below), but the noise figures hold only in the slow mode, so at least 128 CLK
+periods must follow RST_N, 64 us at 2 MHz. The change of mode moves VOUT by
+under 0.1 LSB (mode step below). A clock stopped before the count ends leaves
+the loop in its fast mode: VOUT keeps its level but carries about the first
+version's noise, 1450 nV/rtHz at 100 kHz and 611 uV rms at code 1023, tt
+(noise with FAST held high, tree of 8300fc2). A pulse on RST_N in operation
+clears the code to 0 and starts the count again. The loop's balance is the
+same in both modes to within 0.4 nA of the replica's 10 uA (design notes, 79
+and 82), so VB_SRC keeps its level through the two changes of mode.
+
 ## Pins
 
 | pin | direction | level | function |
@@ -130,6 +157,7 @@ transient.
 |---|---|---|
 | T[62:0] | T[i] = (D[9:4] > i), registered | all 0 |
 | S[3:0] | D[3:0], registered | 0 |
+| FAST | high until the 128th CLK edge after RST_N rises, then low | 1 |
 
 | figure | value | run |
 |---|---|---|
