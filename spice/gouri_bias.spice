@@ -210,13 +210,14 @@ XQC4 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps
 * d load, so the loop's first stage is a flat gain g_s r_d of 40 to 70 up to 500 khz
 * its current is the balance error: 1 mv on d is 2 na of the replica's 10 ua
 XRD D rb82 VSS sky130_fd_pr__res_high_po w=0.35 l=497
+* small, so d's pole stays above the fast loop's crossover
 XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * start-up slew path, fast mode only
-* d clamps near 0.9 v while the replica is short, and the clamp's current, about
-* 10 ua, charges c_int through a 1:3 mirror. the switch cuts the clamp's subthreshold
-* current off d in slow mode, and a regular-threshold clamp keeps it under 10 pa hot
-* in fast mode.
+* d clamps at 0.6 to 1.1 v over the corners while the replica is short, and the
+* clamp's current, up to 10 ua, charges c_int through a 1:3 mirror. the switch cuts
+* the clamp's subthreshold current off d in slow mode; in fast mode a regular-threshold
+* clamp leaks far less than the 1 na of an lvt one at ss_hot.
 XDCL CLS rb20 D D sky130_fd_pr__pfet_01v8 w=4 l=1
 XDCS CLS FAST SLD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
 XSL0 SLD SLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1
@@ -356,7 +357,7 @@ XCS1 G2P G2 G2P VSS sky130_fd_pr__nfet_01v8 w=60 l=20
 XCS2 G2P G2 G2P VSS sky130_fd_pr__nfet_01v8 w=60 l=20
 XCS3 G2P G2 G2P VSS sky130_fd_pr__nfet_01v8 w=60 l=20
 
-* follower pair, about 100 ua in weak inversion
+* follower pair, about 115 ua in weak inversion
 * class ab sinks a kick's return as fast as its draw was sourced
 XF VDD G2 VB_SRC VSS sky130_fd_pr__nfet_01v8_lvt w=192 l=1 ad=27.84 as=27.84 pd=192.6 ps=192.6
 XP VSS G2P VB_SRC VB_SRC sky130_fd_pr__pfet_01v8_lvt w=720 l=0.5 ad=104.4 as=104.4 pd=720.6 ps=720.6
