@@ -50,8 +50,8 @@ else
   end
   echo "loop_margin_mv = $&lm"
 
-  * d against rb82 is the loop's balance error: 1 mv is 2 na through r_d
-  let e = (v(xcore.xbias.d) - v(xcore.xbias.rb82)) * 1000
+  * d against rr82 is the loop's balance error: 1 mv is 2 na through r_d
+  let e = (v(xcore.xbias.d) - v(xcore.xbias.rr82)) * 1000
   echo "replica_d_err_mv = $&e"
 end
 .endc

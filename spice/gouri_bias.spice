@@ -82,12 +82,18 @@ XPC1 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=3
 XPC2 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPC3 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPC4 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* copy into the replica's reference string
+XPD0 RR PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPD1 RR PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPD2 RR PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPD3 RR PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPD4 RR PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * vb_cas reference, 2 iu
 XPV0 VC0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPV1 VC0 PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * r_bias, 85 ru
-* rb82 is the replica drain's target, rb20 gates the d clamp
+* rb20 gates the d clamp
 XRB0 RB rb84 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRB1 rb84 rb83 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRB2 rb83 rb82 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
@@ -174,9 +180,99 @@ XRB82 rb3 rb2 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRB83 rb2 rb1 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRB84 rb1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 
+* replica's reference, a copy of r_bias at the same current
+* r_d returns the loop's error current here and not into r_bias, where above the
+* loop's crossover the copy's current doubled the v-to-i's loop gain (47 deg at ss_cold)
+XRR0 RR rr84 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR1 rr84 rr83 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR2 rr83 rr82 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR3 rr82 rr81 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR4 rr81 rr80 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR5 rr80 rr79 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR6 rr79 rr78 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR7 rr78 rr77 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR8 rr77 rr76 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR9 rr76 rr75 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR10 rr75 rr74 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR11 rr74 rr73 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR12 rr73 rr72 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR13 rr72 rr71 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR14 rr71 rr70 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR15 rr70 rr69 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR16 rr69 rr68 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR17 rr68 rr67 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR18 rr67 rr66 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR19 rr66 rr65 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR20 rr65 rr64 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR21 rr64 rr63 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR22 rr63 rr62 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR23 rr62 rr61 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR24 rr61 rr60 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR25 rr60 rr59 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR26 rr59 rr58 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR27 rr58 rr57 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR28 rr57 rr56 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR29 rr56 rr55 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR30 rr55 rr54 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR31 rr54 rr53 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR32 rr53 rr52 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR33 rr52 rr51 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR34 rr51 rr50 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR35 rr50 rr49 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR36 rr49 rr48 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR37 rr48 rr47 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR38 rr47 rr46 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR39 rr46 rr45 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR40 rr45 rr44 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR41 rr44 rr43 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR42 rr43 rr42 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR43 rr42 rr41 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR44 rr41 rr40 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR45 rr40 rr39 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR46 rr39 rr38 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR47 rr38 rr37 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR48 rr37 rr36 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR49 rr36 rr35 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR50 rr35 rr34 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR51 rr34 rr33 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR52 rr33 rr32 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR53 rr32 rr31 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR54 rr31 rr30 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR55 rr30 rr29 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR56 rr29 rr28 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR57 rr28 rr27 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR58 rr27 rr26 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR59 rr26 rr25 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR60 rr25 rr24 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR61 rr24 rr23 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR62 rr23 rr22 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR63 rr22 rr21 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR64 rr21 rr20 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR65 rr20 rr19 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR66 rr19 rr18 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR67 rr18 rr17 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR68 rr17 rr16 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR69 rr16 rr15 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR70 rr15 rr14 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR71 rr14 rr13 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR72 rr13 rr12 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR73 rr12 rr11 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR74 rr11 rr10 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR75 rr10 rr9 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR76 rr9 rr8 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR77 rr8 rr7 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR78 rr7 rr6 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR79 rr6 rr5 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR80 rr5 rr4 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR81 rr4 rr3 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR82 rr3 rr2 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR83 rr2 rr1 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+XRR84 rr1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+
 * replica of five cells
-* gates on vb_src through 44 kohm and 9 pf, so kicks are not rectified
-XRF VB_SRC VBR VSS sky130_fd_pr__res_high_po w=0.35 l=43.6
+* gates on vb_src through 29 kohm and 9 pf, so kicks are not rectified; the pole
+* near 300 khz sits inside the fast loop
+XRF VB_SRC VBR VSS sky130_fd_pr__res_high_po w=0.35 l=29
 XCF VSS VBR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=20
 * cascode gates from vc0, not from the kicked vb_cas
 XRFC VC0 VBCR VSS sky130_fd_pr__res_high_po w=0.35 l=43.6
@@ -207,11 +303,10 @@ XQ4_1 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 
 XQ4_2 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQ4_3 QS VBR VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQC4 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* d load, so the loop's first stage is a flat gain g_s r_d of 40 to 70 up to 500 khz
-* its current is the balance error: 1 mv on d is 2 na of the replica's 10 ua
-XRD D rb82 VSS sky130_fd_pr__res_high_po w=0.35 l=497
-* small, so d's pole stays above the fast loop's crossover
-XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* d load, so the loop's first stage is a flat gain g_s r_d of 24 to 39 up to 1 mhz
+* its current is the balance error: 1 mv on d is 3.6 na of the replica's 10 ua
+XRD D rr82 VSS sky130_fd_pr__res_high_po w=0.35 l=278
+* no capacitor on d: its own 0.3 pf keeps its pole near 1 mhz, above the fast loop
 
 * start-up slew path, fast mode only
 * d clamps at 0.6 to 1.1 v over the corners while the replica is short, and the
@@ -225,12 +320,12 @@ XSL1 SLP SLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1
 XSL2 SLP SLP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1
 XSL3 G2 SLP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1
 
-* loop transconductor, d against rb82 into c_int
+* loop transconductor, d against rr82 into c_int
 * 0.2 ua tail in weak inversion in both modes, so the change of mode moves no bias
 XGT TG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10
-* 64 um^2 a device, so its offset costs 2 na of balance a mv
+* 64 um^2 a device, so its offset stays near 2 mv
 XG1A GA D TG TG sky130_fd_pr__pfet_01v8_lvt w=16 l=4
-XG1B GB rb82 TG TG sky130_fd_pr__pfet_01v8_lvt w=16 l=4
+XG1B GB rr82 TG TG sky130_fd_pr__pfet_01v8_lvt w=16 l=4
 * twelve-unit diodes; one output unit each way always reaches c_int, the other
 * eleven only in fast mode and dump to the rails in slow mode, so gm steps by 12
 XG2A0 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4

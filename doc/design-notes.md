@@ -734,8 +734,9 @@ supply ramp with FAST high for 60 us) unless a bench is named.
     Any flat attenuation after the replica drain turns the offset of what
     follows into balance error, V_os / R_D with a resistor R_D on D, and
     any DC current into the integrating node into an error multiplied by
-    1 / (Gm R_D). Fix: R_D of 0.5 Mohm from D to rb82 (G_s R_D of 40 to
-    70, 1 mV of offset is 2 nA of the replica's 10 uA), an integrating
+    1 / (Gm R_D). Fix: R_D of 0.5 Mohm from D to the 82/85 tap of a resistor
+    string (G_s R_D of 40 to 70, 1 mV of offset is 2 nA of the replica's
+    10 uA; note 88 for the string), an integrating
     node G2 that carries only gates, and a level shift to the PMOS half
     through a replica follower whose drain is on VDD, so G2 carries no
     DC current.
@@ -807,3 +808,13 @@ supply ramp with FAST high for 60 us) unless a bench is named.
     last exit from 1/512 of the end current in the scratch supply ramp.
     The 25 us target is missed at ss_cold (pending, power-up-target); a
     wider linear range needs cascoded mirrors first (note 83).
+88. **R_D into R_bias closed a second V-to-I path.** With R_D returning to
+    rb82, the copy's current into D flowed through R_D into R_bias above
+    the VB_SRC loop's crossover, so R_bias carried two mirror groups'
+    signal and the V-to-I's loop gain doubled: 47.1 deg at ss_cold and
+    60.5 at ss_passives_low (stability), against 80.9 and 69.9 before.
+    Eight PMOS units of gate load on PG, in place of those that left,
+    made it 46.4 and 53.8. Fix: R_D and the transconductor's reference go
+    to rr82, the 82/85 tap of a copy of R_bias fed by its own five mirror
+    units, so no loop current reaches R_bias. The copy matches R_bias in
+    units and current, so the balance is unchanged (bias).
