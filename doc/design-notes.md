@@ -734,9 +734,9 @@ supply ramp with FAST high for 60 us) unless a bench is named.
     Any flat attenuation after the replica drain turns the offset of what
     follows into balance error, V_os / R_D with a resistor R_D on D, and
     any DC current into the integrating node into an error multiplied by
-    1 / (Gm R_D). Fix: R_D of 0.5 Mohm from D to the 82/85 tap of a resistor
-    string (G_s R_D of 40 to 70, 1 mV of offset is 2 nA of the replica's
-    10 uA; note 88 for the string), an integrating
+    1 / (Gm R_D). Fix: R_D from D to the 82/85 tap of a resistor string
+    (0.28 Mohm, G_s R_D of 24 to 39, 1 mV of offset is 3.6 nA of the
+    replica's 10 uA; note 88 for the string and the value), an integrating
     node G2 that carries only gates, and a level shift to the PMOS half
     through a replica follower whose drain is on VDD, so G2 carries no
     DC current.
@@ -806,8 +806,12 @@ supply ramp with FAST high for 60 us) unless a bench is named.
     (rb20, 1:3 mirror, kept): 23.6, 34.2 and 23.4 us, with overshoots of
     15 to 23 % of the cell current at ss_hot and ff_cold. Each time is the
     last exit from 1/512 of the end current in the scratch supply ramp.
-    The 25 us target is missed at ss_cold (pending, power-up-target); a
-    wider linear range needs cascoded mirrors first (note 83).
+    The 25 us target is missed at ss_cold (pending, power_up_target); a
+    wider linear range needs cascoded mirrors first (note 83). On the
+    tree of note 88 the power_up bench, with the logic's whole count,
+    gives 21.6, 35.6, 17.6 and 28.0 us at tt, ss_cold, ss_hot and ff_cold
+    and 20.5 us at the fast, hot, low-supply crossing, and the change of
+    mode moves VOUT by 0.003 to 0.018 LSB.
 88. **R_D into R_bias closed a second V-to-I path.** With R_D returning to
     rb82, the copy's current into D flowed through R_D into R_bias above
     the VB_SRC loop's crossover, so R_bias carried two mirror groups'
@@ -817,4 +821,10 @@ supply ramp with FAST high for 60 us) unless a bench is named.
     made it 46.4 and 53.8. Fix: R_D and the transconductor's reference go
     to rr82, the 82/85 tap of a copy of R_bias fed by its own five mirror
     units, so no loop current reaches R_bias. The copy matches R_bias in
-    units and current, so the balance is unchanged (bias).
+    units and current, so the balance is unchanged (bias). Without the
+    V-to-I's correction the VB_SRC loop's gain rose by about 1.8 (slow
+    crossover 12.6 kHz, fast 125 kHz with 35.5 deg at ss_cold), so R_D
+    went from 0.5 to 0.28 Mohm, and the replica's gate filter from 44 to
+    29 kohm for the fast mode's margin (52.5 to 58.7 deg at ss_cold); the
+    rise at ss_hot still settles in 383.6 ns with VB_SRC 0.1 uV off at
+    3 us (settle).

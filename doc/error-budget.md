@@ -179,24 +179,25 @@ Vdsat at ss_hot; it carries no signal.
 
 One loop sets VB_SRC. The five-cell replica sees VB_SRC through its gate
 filter and sinks its current from D, where the PMOS copy sources 5 Iu. R_D
-(0.5 Mohm to rb82) turns the difference into a voltage, a weak-inversion
-transconductor compares D with rb82 and integrates onto C_int on G2, and the
+(0.28 Mohm to rr82, the 82/85 tap of a copy of R_bias on its own mirror
+units) turns the difference into a voltage, a weak-inversion transconductor
+compares D with rr82 and integrates onto C_int on G2, and the
 class-AB follower at the array takes VB_SRC from G2. In fast mode eleven more
 of the transconductor's twelve output units reach C_int.
 
 | stage | value | gain |
 |---|---|---|
 | replica, G_s = 5 gm_cell | 85 to 140 uS | |
-| R_D on D | 0.5 Mohm | G_s R_D = 40 to 70 |
+| R_D on D | 0.28 Mohm | G_s R_D = 24 to 39 |
 | transconductor, 0.1 uA a side | gm about 2.9 uS | 1/12 slow, 12/12 fast |
 | C_int on G2 | about 100 pF (ten W 60 L 20 gates) | |
 | follower to VB_SRC | | about 0.85 |
-| replica gate filter | pole near 210 kHz | inside the loop |
-| D with R_D | pole near 400 kHz | inside the loop |
+| replica gate filter | pole near 300 kHz | inside the loop |
+| D with R_D | pole near 1 MHz | inside the loop |
 
-The crossover is G_s R_D Gm A_f / (2 pi C_int): about 6 kHz slow and 70 kHz
-fast. At DC, G2 carries only gates, so the balance error is the
-transconductor's offset over R_D, 2 nA of the replica's 10 uA for each mV
+The crossover is G_s R_D Gm A_f / (2 pi C_int): about 5 to 9 kHz slow and
+60 to 100 kHz fast. At DC, G2 carries only gates, so the balance error is the
+transconductor's offset over R_D, 3.6 nA of the replica's 10 uA for each mV
 on D. The systematic part is 1.7 to 5.9 mV over the corners (bias), a gain
 error of 0.3 to 1.2 LSB at full scale, and it is the same in both modes.
 
