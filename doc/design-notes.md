@@ -777,13 +777,13 @@ supply ramp with FAST high for 60 us) unless a bench is named.
     that G2P starts with G2, and a half-size dummy takes back the switch's
     charge. VB_SRC then carries 4.3 nV/rtHz at tt and 4.7 at ss_hot.
 85. **The level shift's sink in triode at ss_cold, attempts 1 to 3.** G2P
-    sits near 0.15 V at ss_cold, and the IBIAS-density sink (attempt 1)
-    kept -30 mV of margin (bias).
-    Attempt 2: its own diode at an eighth of IBIAS's density, 84 mV.
-    Attempt 3, kept: a 32nd of IBIAS's density, 97.6 mV, still short of
-    the 100 mV target at ss_cold (pending, bias_loop_margin). In weak
-    inversion the sink's Vdsat no longer falls with its density; a wider
-    PMOS half would lower G2P's need but was not tried.
+    sits near 0.15 V at ss_cold, and the sink at IBIAS's density
+    (attempt 1) kept -30 mV above its Vdsat (bias). Attempt 2, its own
+    diode at an eighth of IBIAS's density: 84 mV. Attempt 3, kept: a
+    32nd of IBIAS's density, 97.6 mV, still short of the 100 mV target
+    at ss_cold (pending, bias_loop_margin). In weak inversion the sink's
+    Vdsat no longer falls with its density; a wider PMOS half would lower
+    G2P's need but was not tried.
 86. **A change of mode at the first clock left a tail.** settle, glitch,
     ramp and power left reset into a preset copy of the logic in the
     d_cosim wrapper, whose count started at its end, so FAST fell at the

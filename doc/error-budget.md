@@ -325,21 +325,26 @@ by the project rows power_up_ff_hot_low, span_ff_hot_low and
 rbias_error_ff_hot_low at ff_cold with 1.71 V and 85 C, so every sign-off run
 repeats it.
 
-The table below is from `signoff sim` on the circuit of the V-to-I mend
-(design notes, 75 and 76), commit 1f897c7, without mismatch.
+The table below is from `signoff sim` on the circuit of commit 92867aa (the
+bias's second version), without mismatch: bias at code 512 for RB and the
+VB_SRC loop's least distance from its range ends and its balance (D against
+rr82, 3.6 nA a mV), power_up at the fast, hot, low-supply crossing, and
+stability at ff_passives_high.
 
-| crossing | RB - VREF | O1 above its floor | power_up | end level at code 512 | V-to-I loop PM | amplifier PM |
+| crossing | RB - VREF | loop range margin | D - rr82 | power_up | V-to-I PM | VB_SRC PM, slow / fast |
 |---|---|---|---|---|---|---|
-| ff_hot_low | -0.050 mV | -65 mV | 16.5 us | -5.4 LSB | 77.8 deg | 60.6 to 75.8 deg |
-| ss_passives_low | -0.019 mV | 127 mV | 17.9 us | 0.01 LSB | 69.9 deg | 60.2 to 76.0 deg |
-| ff_passives_high | -0.013 mV | 261 mV | 26.3 us | 0.16 LSB | 72.1 deg | 83.5 to 89.6 deg |
-| ss_cold_passives_low | -0.032 mV | 490 mV | 18.3 us | 0.01 LSB | 76.8 deg | 62.7 to 78.9 deg |
+| ff_hot_low | -0.050 mV | 424 mV | 1.54 mV | 20.5 us | | |
+| ss_passives_low | -0.019 mV | 277 mV | 2.33 mV | | | |
+| ff_passives_high | -0.013 mV | 244 mV | 3.31 mV | | 69.4 deg | 86.6 / 55.0 deg |
+| ss_cold_passives_low | -0.032 mV | 117 mV | 5.88 mV | | | |
 
-At ff_hot_low the VB_SRC trim is at the end of its range. O1 sits on its floor
-clamp, the replica's drain is 62 mV above rb82, and the nominal span is
-11.4 LSB short (offset at that crossing). span_ff_hot_low stands on the
-pending list until the bias's second version replaces the trim. The same
-loop keeps only 28 mV above its floor at tt, 1.71 V, 85 C (bias).
+The empty cells were not run on this circuit. With the replica's gate filter
+still at 44 kohm (otherwise this circuit, an uncommitted tree), ss_passives_low
+gave 73.0 deg for the V-to-I and 87.0 / 64.2 deg for the VB_SRC loop. At ff_hot_low the
+sign-off run's project rows cover power-up, span and RB each time. The trim's
+range limit of the first bias (design notes, 76) is gone: the integrator has
+the whole range, and its least margin over the corners and crossings is the
+level shift's sink at ss_cold, 97.7 mV (pending, bias_loop_margin).
 
 The cells bench and the offset bench's mismatch draws were run at the
 crossings with commit db80618, before the W 4.0 unit, and have not been run
