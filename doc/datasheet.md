@@ -144,8 +144,10 @@ Runs:
   run of 0de98ba for every row.
 - Records: `make ramps` and `make mc1000` on commit fddad68 (the same circuit),
   written up in the records of the full-code ramps and of the mismatch sweep.
-- Plots: `make plots` on commit 0d55203 (the same circuit); the full-code DNL
-  and INL plot from the ramps record.
+- Plots: the step, loop-gain and noise plots from the plot runs of `make plots`
+  on the circuit of b8b68bf; the model's yield plot from `make plots` on commit
+  0d55203, and the full-code DNL and INL plot from the ramps record, both on
+  the first bias and not run again.
 
 Noise is a small-signal estimate from `.noise` with the drives held static,
 because ngspice has no periodic noise analysis and its devices are silent in a
@@ -212,19 +214,14 @@ The drawn current-cell array, gouri_iarray (`make layout-png`).
 Every row of the specification is met at every corner. The project's own rows
 and targets that are not met stand in the pending list with their best figures:
 
-- Output noise. At code 1023 the density at 100 kHz is 1011 to 1234 nV/rtHz
-  and the noise over 1 kHz to 1 MHz 616 to 689 uV rms, against 150 nV/rtHz and
-  LSB / sqrt(12) (282 uV). Noise on VB_SRC reaches VOUT with a gain of about 10
-  (63 gm_cell R_FB), so the model's SNR is 52.8 to 53.7 dB and the output noise,
-  not linearity, sets the effective resolution near 8.7 bits. The fix, a slow
-  trim loop with a counted fast start-up in the logic, is not built.
-- Full-scale span. One mismatch draw of 30 gives -19.1 LSB at ss_cold, inside
-  the 20 LSB row and outside the 15 LSB target.
-- The crossing of fast transistors at 1.71 V and 85 C with resistors and
-  capacitors low. The V-to-I holds R_bias within 0.05 mV of VREF there and
-  power-up takes 16.5 us, but the VB_SRC trim is at the end of its range, so
-  the nominal full-scale span is 11.4 LSB short, against the project's 2 LSB
-  row at that crossing (span_ff_hot_low).
+- Power-up. With the logic's whole count the output is within 1 LSB after
+  35.6 us at ss_cold and 28.0 us at ff_cold, inside the specification's 50 us
+  and outside the project's 25 us target (17.6 to 21.6 us at tt and ss_hot).
+  Near the end of start-up the VB_SRC loop's transconductor, 0.2 uA, sets the
+  pace of its integrator.
+- VB_SRC loop range. The level shift that biases the follower's PMOS half
+  keeps 97.6 mV above its sink's Vdsat at ss_cold, against the project's
+  100 mV target (117 to 424 mV at the other corners and the crossings).
 - Unit-current sigma. The 0.30 % design target is missed in some draws (0.336 %
   at ss_cold in the sign-off run, a median of 0.301 % over 1000 draws), and one
   draw of 1000 at ss_cold reaches 0.405 %, over the 0.4 % row that the sign-off

@@ -142,38 +142,42 @@ because the mux's nfet resistance does not track R_FB C_LEAD.
 
 Settle bench, through the logic, full-scale steps each way, the last exit from
 0.5 LSB about the static level, and VB_SRC's error 400 ns and 3 us after the
-rising edge (budget 50 uV at 400 ns):
+rising edge (budget 50 uV at 400 ns), from the sign-off run of b8b68bf:
 
 | corner | rise (ns) | fall (ns) | VB_SRC error at 400 ns (uV) | at 3 us (uV) |
 |---|---|---|---|---|
-| tt | 313.0 | 209.5 | 2.7 | -1.5 |
-| ss_cold | 321.4 | 204.5 | 2.9 | 0.5 |
-| ss_hot | 353.5 | 195.6 | 4.1 | 0.1 |
-| ff_cold | 269.2 | 168.6 | 4.1 | -0.9 |
+| tt | 383.9 | 209.7 | 10.7 | -0.3 |
+| ss_cold | 362.1 | 204.6 | 6.4 | 0.5 |
+| ss_hot | 383.6 | 195.6 | 10.5 | -0.1 |
+| ff_cold | 375.3 | 168.9 | 12.1 | -0.2 |
 
 The rising step is the longer. The 63 cells pull SUM down and into triode, the
-amplifier slews (10.5 V/us rising at ss_hot in the amplifier's scratch deck),
-and VB_SRC's kick recovers through the class-AB follower. The rise at ss_hot,
-353.5 ns, is the thinnest margin of the settling row; the W 4.0 source unit
-added about 45 ns there with its larger gate area on VB_SRC (design notes,
-57).
+amplifier slews, and VB_SRC's kick recovers through the class-AB follower. With
+the bias's second version the rise is 16 to 106 ns longer than with the first
+(313.0, 321.4, 353.5 and 269.2 ns in the run of 0de98ba) and VB_SRC is 6 to
+12 uV off at 400 ns against 3 to 4; the follower's gates now sit on C_int and
+on a filtered level shift instead of diode nodes, and the cause of the longer
+recovery was not traced further. The slow loop leaves no tail: VB_SRC is within
+0.5 uV at 3 us at every corner. The rise at tt and ss_hot, 384 ns, is the
+thinnest margin of the settling row.
 
 ## Loops
 
 Stability bench, Tian's method at each loop's probe in the probed copy of the
 core. Output amplifier at codes 0, 512 and 1023, bias loops at code 1023 (row
-55 degrees, target 60), from the sign-off run of 0de98ba:
+55 degrees, target 60), the VB_SRC loop in its slow mode and then in its fast
+mode, from the sign-off run of b8b68bf:
 
-| corner | amplifier PM, codes 0 / 512 / 1023 (deg) | UGF (MHz) | A0 at VOUT 0.4 / 0.9 / 1.4 V (dB) | V-to-I PM | VB_SRC loop PM | VB_CAS loop PM |
+| corner | amplifier PM, codes 0 / 512 / 1023 (deg) | UGF (MHz) | A0 at VOUT 0.4 / 0.9 / 1.4 V (dB) | V-to-I PM | VB_SRC PM slow / fast (crossover, kHz) | VB_CAS loop PM |
 |---|---|---|---|---|---|---|
-| tt | 85.9 / 80.4 / 72.3 | 16.1 / 13.3 / 11.2 | 91.5 / 92.0 / 90.1 | 86.7 | 70.1 | 89.9 |
-| ss_cold | 87.1 / 89.7 / 83.2 | 27.7 / 19.0 / 14.1 | 98.1 / 97.7 / 94.5 | 80.9 | 71.2 | 89.8 |
-| ss_hot | 91.8 / 86.6 / 78.9 | 13.6 / 10.9 / 8.7 | 88.0 / 88.9 / 85.3 | 92.4 | 72.2 | 89.9 |
-| ff_cold | 79.0 / 72.9 / 63.0 | 21.1 / 17.6 / 14.7 | 94.9 / 94.7 / 92.7 | 81.7 | 67.3 | 89.9 |
+| tt | 85.9 / 80.4 / 72.3 | 16.1 / 13.3 / 11.2 | 91.5 / 92.0 / 90.2 | 90.0 | 87.2 / 63.0 (6.5 / 77.2) | 89.9 |
+| ss_cold | 87.1 / 89.7 / 83.2 | 27.7 / 19.1 / 14.1 | 98.1 / 97.7 / 94.5 | 79.7 | 86.9 / 58.7 (7.6 / 87.5) | 89.8 |
+| ss_hot | 91.8 / 86.6 / 78.9 | 13.6 / 10.9 / 8.7 | 88.0 / 88.9 / 85.3 | 95.8 | 87.1 / 62.8 (5.8 / 69.4) | 89.9 |
+| ff_cold | 79.0 / 72.9 / 62.9 | 21.1 / 17.6 / 14.7 | 94.9 / 94.8 / 92.7 | 84.9 | 87.2 / 62.2 (7.7 / 90.8) | 89.9 |
 
-The amplifier's unity-gain frequency at ss_hot, code 1023, is 8.7 MHz, near
-the architecture's floor of 8 MHz. The VB_CAS buffer's tail keeps 118 mV above
-Vdsat at ss_hot; it carries no signal.
+The fast mode crosses over 11.6 to 11.9 times higher than the slow one (row
+bias_fast_ratio, at least 10). The amplifier's unity-gain frequency at ss_hot,
+code 1023, is 8.7 MHz, near the architecture's floor of 8 MHz.
 
 ## The VB_SRC loop
 
@@ -219,19 +223,24 @@ At ss_hot the sum is 4.7 nV/rtHz. The level shift reaches G2P through
 
 ## Start-up
 
-Power_up bench, supply ramped from 0 V in 1 us, code 512 (row 50 us, target
-40 us), from the sign-off run of 0de98ba:
+Power_up bench, supply ramped from 0 V in 1 us, code 512, with the logic's
+whole count: FAST falls on the 128th CLK edge after RST_N, at 66.0 us, and the
+run ends 104 us later (rows: 50 us, the project's 25 us, and the change of
+mode within 0.1 LSB), from the sign-off run of b8b68bf:
 
-| corner | time (us) | end level against 0.400 V + 512 VREF / 425 (LSB) |
-|---|---|---|
-| tt | 22.0 | +0.11 |
-| ss_cold | 25.2 | +0.05 |
-| ss_hot | 28.8 | +0.04 |
-| ff_cold | 16.2 | +0.13 |
+| corner | time (us) | end level against 0.400 V + 512 VREF / 425 (LSB) | change of mode (LSB) |
+|---|---|---|---|
+| tt | 21.6 | -0.38 | 0.010 |
+| ss_cold | 35.6 | -1.14 | 0.004 |
+| ss_hot | 17.6 | -0.29 | 0.018 |
+| ff_cold | 28.0 | -0.55 | 0.003 |
 
 A boost adds 4 uA to the V-to-I amplifier's tail until the cell current,
-sensed on NU, passes about 1 uA, because while PG slews only about 0.3 uA of
-the 1 uA tail charges the Miller capacitor (design notes, 60 to 62).
+sensed on VD0, the VB_CAS reference's diode, passes about 1 uA (design notes,
+60 to 62). In fast mode a clamp on the replica's drain slews C_int; near the
+end the transconductor's 0.2 uA sets the pace, so the clamp's overshoot at
+ff_cold and its early stop at ss_cold miss the 25 us target (pending,
+power_up_target; design notes, 87).
 
 ## Offset and full scale
 
@@ -245,16 +254,22 @@ the project's row full_scale_span, within 20 LSB of 1023 VREF / 425 (target
 
 | corner | zero-code mean (mV) | sigma (mV) | worst of mean +- 3 sigma (mV) | span least (LSB) | greatest | sigma | draws |
 |---|---|---|---|---|---|---|---|
-| tt | -0.23 | 1.88 | 5.87 | -18.0 | +10.5 | 7.0 | 30 |
-| ss_cold | -0.25 | 1.89 | 5.91 | -19.1 | +13.9 | 8.0 | 30 |
-| ss_hot | -0.20 | 1.90 | 5.90 | -18.7 | +10.4 | 6.9 | 30 |
-| ff_cold | -0.24 | 1.85 | 5.80 | -18.2 | +12.6 | 7.5 | 30 |
+| tt | -0.02 | 1.93 | 5.80 | -10.4 | +11.1 | 5.6 | 30 |
+| ss_cold | -0.01 | 1.92 | 5.78 | -13.5 | +10.4 | 6.0 | 30 |
+| ss_hot | -0.01 | 1.94 | 5.83 | -10.2 | +11.2 | 5.5 | 30 |
+| ff_cold | -0.02 | 1.89 | 5.70 | -11.3 | +11.0 | 5.8 | 30 |
 
-The span moves with I_ref, set by the V-to-I pair's offset and the PMOS I_ref
-and copy groups' mismatch. R_bias (85 Ru) against R_FB (16 Ru) adds about
-0.27 % (2.7 LSB) at delta = 0.98 %. One draw of 30 (draw 15) misses the
-15 LSB target at every corner, -18.0 to -19.1 LSB, and every other draw stays
-within 13.9 LSB (pending, span-target; design notes, 66 and 67).
+From the sign-off run of b8b68bf. The span moves with I_ref, set by the V-to-I
+pair's offset and the PMOS I_ref and copy groups' mismatch. R_bias (85 Ru)
+against R_FB (16 Ru) adds about 0.27 % (2.7 LSB) at delta = 0.98 %. With the
+bias's second version every draw stays within 13.5 LSB, inside the 15 LSB
+target that draw 15 missed by 3 to 4 LSB with the first bias (design notes, 66
+and 67), and its sigma fell from between 6.9 and 8.0 LSB to between 5.5 and
+6.0. The replica's
+balance now rests on the transconductor's offset over R_D and on rr82's copy
+of R_bias instead of the trim amplifier, and which of these moved draw 15 was
+not traced. The nominal span at the fast, hot, low-supply crossing is
+-0.70 LSB (span_ff_hot_low), against -11.4 with the trim at its range end.
 
 ## Power
 
@@ -263,25 +278,23 @@ Power bench, code 512 through the logic, averaged over a transient (row
 
 ## Noise
 
-Noise bench, .noise of VOUT with the drives held static (an estimate from
-small-signal noise: ngspice has no periodic noise analysis), density at
-100 kHz and the integral over 1 kHz to 1 MHz. Project rows: at most
-150 nV/rtHz and LSB/sqrt(12) = 282 uV rms.
+Noise bench, .noise of VOUT with the drives held static and the VB_SRC loop in
+its slow mode (an estimate from small-signal noise: ngspice has no periodic
+noise analysis), density at 100 kHz and the integral over 1 kHz to 1 MHz.
+Project rows: at most 150 nV/rtHz and LSB/sqrt(12) = 282 uV rms. From the
+sign-off run of b8b68bf:
 
 | corner | density, code 512 (nV/rtHz) | code 1023 | integral, code 512 (uV rms) | code 1023 |
 |---|---|---|---|---|
-| tt | 613 | 1240 | 369 | 743 |
-| ss_cold | 516 | 1043 | 330 | 666 |
-| ss_hot | 715 | 1448 | 383 | 770 |
-| ff_cold | 509 | 1031 | 352 | 710 |
+| tt | 64.5 | 93.6 | 73.3 | 118.0 |
+| ss_cold | 62.8 | 94.2 | 71.6 | 118.1 |
+| ss_hot | 73.2 | 102.9 | 81.0 | 125.5 |
+| ff_cold | 55.8 | 85.2 | 66.1 | 112.1 |
 
-Not met. Noise on VB_SRC reaches VOUT with the gain 63 gm_cell R_FB, about 10
-at code 1023, and the W 4.0 unit's higher gm raised it by about 7 %. Quieting
-the class-AB follower's bias branches took tt from 1642 to 1160 nV/rtHz at
-code 1023 with the W 2.8 unit. What is left enters through the VB_SRC trim
-loop's reference and the V-to-I mirror. Meeting 150 nV/rtHz takes a slow trim
-loop (crossover 1 to 2 kHz) with a fast start-up mode that the logic leaves
-after a count, which is not built (design notes, 49).
+Met at every corner, against 1234 nV/rtHz and 689 uV at ss_hot with the first
+bias. VB_SRC's own budget by source is in the VB_SRC loop section. With FAST
+held high, as after a clock stopped during the count, tt gives 1450 nV/rtHz and
+611 uV at code 1023 (noise with the parameter fast set, tree of 8300fc2).
 
 ## Source-rail resistance
 
