@@ -42,50 +42,48 @@ stability bench reads a copy of the core with loop probes cut in
 
 ## Results
 
-The figures below are from the sign-off run of commit 0de98ba on 2026-12-23:
+The figures below are from the sign-off run of commit b8b68bf on 2026-12-23:
 `.ci/run` on a clean clone with an empty HOME, read from its
-`build/signoff/gouri/report.json` and the benches' logs. "Extracted" is the
-whole circuit with the drawn current-cell array extracted (capacitance only)
-and every other block a schematic; "model" is the Python model with its terms
-from block simulations at the same corner. The datasheet gives every figure by
-corner.
+`build/signoff/gouri/spec/values.csv` and the benches' logs. "Extracted" is
+the whole circuit with the drawn current-cell array extracted (capacitance
+only) and every other block a schematic; "model" is the Python model with its
+terms from block simulations at the same corner. The datasheet gives every
+figure by corner.
 
 | row | limit | worst (where) | other corners | from |
 |---|---|---|---|---|
-| carry_step, each of the 63 carries, codes held static | 0.5 to 1.5 LSB | 0.952 (ss_hot) | up to 1.002 | extracted |
+| carry_step, each of the 63 carries, codes held static | 0.5 to 1.5 LSB | 0.953 (ss_hot) | up to 1.002 | extracted |
 | ramp_linearity, 128-code ramp at tt | at most 0.25 LSB | 0.009 | | extracted |
-| settling, full-scale step to 0.5 LSB | at most 400 ns | 353.3 (ss_hot) | 168.5 at best | extracted |
-| amp_phase_margin | at least 55 deg | 63.0 (ff_cold) | up to 91.8 | extracted |
-| bias_phase_margin | at least 55 deg | 67.3 (ff_cold) | up to 92.4 | extracted |
-| power_up, code 512 | at most 50 us | 28.8 (ss_hot) | 16.2 at best (ff_cold) | extracted |
-| zero_offset, 3 sigma of 30 draws | within 10 mV | -5.93 (ss_hot) | -5.93 to 5.48 | extracted |
-| power at tt, code 512 | at most 2.0 mW | 1.390 | | extracted |
-| unit_sigma, 4 draws a corner | at most 0.4 % | 0.336 (ss_cold, draw 2) | 0.202 at best | extracted array |
+| settling, full-scale step to 0.5 LSB | at most 400 ns | 383.9 (tt) | 168.9 at best | extracted |
+| amp_phase_margin | at least 55 deg | 62.9 (ff_cold) | up to 91.8 | extracted |
+| bias_phase_margin, both modes of the VB_SRC loop | at least 55 deg | 58.7 (ss_cold, fast mode) | up to 95.8 | extracted |
+| power_up, code 512, the logic's whole count | at most 50 us | 35.6 (ss_cold) | 17.6 at best (ss_hot) | extracted |
+| zero_offset, 3 sigma of 30 draws | within 10 mV | -5.83 (ss_hot) | -5.83 to 5.82 | extracted |
+| power at tt, code 512 | at most 2.0 mW | 1.314 | | extracted |
+| unit_sigma, 4 draws a corner | at most 0.4 % | 0.327 (ss_cold) | 0.194 at best | extracted array |
 | dnl_inl_yield, 1000 draws, 2 samples a corner | at least 99 % | 100 at every corner | | model |
-| sfdr (stretch), reached by 99 % of draws | at least 62 dB | 66.0 (ss_cold, sample 2) | up to 69.7 | model |
-| model_agreement, 63 carries | at most 0.1 LSB | 0.0030 (ss_hot, carry 63) | tt 0.0012, ss_cold 0.0005, ff_cold 0.0005 | model and extracted |
+| sfdr (stretch), reached by 99 % of draws | at least 62 dB | 67.4 (ss_cold, sample 1) | up to 70.8 | model |
+| model_agreement, 63 carries | at most 0.1 LSB | 0.0030 (ss_hot) | tt 0.0012, ss_cold 0.0005, ff_cold 0.0005 | model and extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | | Verilator and Icarus |
-| flow_violations, flow_slack | 0 violations, slack at least 0 ns | 0, 0.653 ns (fast corner, hold) | slow corner: setup 7.857, hold 1.052 | OpenROAD flow |
-| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.180 (ss_cold, 511 to 512) | tt 0.068, ss_hot 0.158, ff_cold 0.068 | extracted |
-| full_scale_span (project), 30 draws | within 20 LSB | -19.2 (ss_cold, draw 15) | up to 13.9 | extracted |
-| noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 1234 (ss_hot, code 1023): not met | 499 at best (ff_cold, code 512) | extracted, .noise |
-| noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 689 (ss_hot, code 1023): not met | 306 at best (ss_cold, code 512) | extracted, .noise |
+| flow_violations, flow_slack | 0 violations, slack at least 0 ns | 0, 0.289 ns (fast corner, hold) | | OpenROAD flow |
+| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.174 (ss_cold, 511 to 512) | tt 0.066, ss_hot 0.152, ff_cold 0.073 | extracted |
+| full_scale_span (project), 30 draws | within 20 LSB | -13.5 (ss_cold) | up to 11.2 | extracted |
+| noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 102.9 (ss_hot, code 1023) | 55.8 at best (ff_cold, code 512) | extracted, .noise |
+| noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 125.5 (ss_hot, code 1023) | 66.1 at best (ff_cold, code 512) | extracted, .noise |
 | rbias_error (project), RB less VREF | within 0.1 mV | -0.030 (ss_cold) | -0.014 at best (tt) | extracted |
-| power_up_ff_hot_low (project), ff, 1.71 V, 85 C, res and cap low | at most 50 us | 16.5 | | extracted |
+| bias_loop_margin (project), the VB_SRC loop's range | at least 100 mV | 97.6 (ss_cold): not met | 252 to 266 elsewhere | extracted |
+| bias_fast_ratio (project), fast over slow crossover | at least 10 | 11.6 (ss_cold) | up to 11.9 | extracted |
+| power_up_target (project) | at most 25 us | 35.6 (ss_cold), 28.0 (ff_cold): not met | 17.6 at best (ss_hot) | extracted |
+| mode_step (project), VOUT's step when FAST falls | within 0.1 LSB | 0.018 (ss_hot) | 0.003 at best | extracted |
+| power_up_ff_hot_low (project), ff, 1.71 V, 85 C, res and cap low | at most 50 us | 20.5 | | extracted |
 | rbias_error_ff_hot_low (project) | within 0.1 mV | -0.050 | | extracted |
-| span_ff_hot_low (project), nominal span there | within 2 LSB | -11.4: not met | | extracted |
+| span_ff_hot_low (project), nominal span there | within 2 LSB | -0.70 | | extracted |
+| bias_loop_margin_ff_hot_low (project) | at least 100 mV | 424 | | extracted |
 
 In the same run the model's 99th-percentile peak DNL and INL were at most
-0.334 and 0.726 LSB (ss_cold, sample 2, unit sigma 0.333 %), and its SNR,
-with the `.noise` output noise, 52.8 to 53.7 dB, so the output noise, not
-linearity, sets the effective resolution. `signoff run signoff/iarray.toml`
-(DRC, LVS, extraction and unit_sigma on the array alone, and the layout fault
-caught by LVS) ended SIGNOFF PASS. `signoff run signoff/gouri.toml` ended
-SIGNOFF OPEN with only the rows listed in `signoff/pending` open, and caught its
-three planted faults (the Miller capacitor at a tenth, the string cell with
-three of its four units, the thermometer compare `>=` for `>`). `.ci/run` took
-62 minutes, against the 35-minute target, and prints each bench's wall
-time: the carries bench and its rerun by model_check at ss_cold set most of it.
+0.292 and 0.624 LSB (ss_cold, sample 1), and its SNR, with the `.noise` output
+noise, 60.5 to 60.6 dB, against 52.8 to 53.7 with the first bias.
+CI_VERDICT_PLACEHOLDER
 
 The long records run outside CI. The full-code ramps (`make ramps`) give a peak
 DNL of at most 0.019 LSB and a peak INL of at most 0.036 LSB, both at ss_hot,

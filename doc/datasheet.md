@@ -103,33 +103,37 @@ corner; "record" is a long run outside CI. Runs are named below the table.
 | peak INL, full-code ramp | end-point LSB | 0.018 | 0.027 | 0.036 | LSB | record (ramps) |
 | peak INL, nominal transfer | the output equation with the corner's measured terms | 0.023 | 0.033 | 0.044 | LSB | model (model_check) |
 | ramp deviation, 128 codes | codes 456 to 583, tt | | 0.009 | | LSB | extracted (ramp) |
-| peak DNL, 99 % of draws | 1000 draws, sigmas of one extracted sample | 0.255 | 0.256 to 0.289 | 0.334 | LSB | model (model_mc) |
-| peak INL, 99 % of draws | as above | 0.481 | 0.513 to 0.607 | 0.726 | LSB | model (model_mc) |
+| peak DNL, 99 % of draws | 1000 draws, sigmas of one extracted sample | 0.236 | 0.240 to 0.277 | 0.292 | LSB | model (model_mc, b8b68bf) |
+| peak INL, 99 % of draws | as above | 0.438 | 0.465 to 0.573 | 0.624 | LSB | model (model_mc, b8b68bf) |
 | DNL/INL yield | peak DNL at most 0.5, peak INL at most 1 LSB | 100 | 100 | 100 | % | model (model_mc) |
-| SFDR, 99 % of draws | 199.7 kHz, 0.5 dB below full scale, 2 MS/s | 66.0 | 67.6 to 69.1 | 69.7 | dB | model (model_mc) |
-| SNR, 99 % of draws | as above, `.noise` output noise added | 51.98 | 52.25 to 52.32 | 53.13 | dB | model (model_mc) |
+| SFDR, 99 % of draws | 199.7 kHz, 0.5 dB below full scale, 2 MS/s | 67.4 | 68.2 to 70.2 | 70.8 | dB | model (model_mc, b8b68bf) |
+| SNR, 99 % of draws | as above, `.noise` output noise added | 60.48 | 60.55 to 60.61 | 60.62 | dB | model (model_mc, b8b68bf) |
 | model against transistors | largest difference of the 63 carries | 0.0005 | 0.0012 | 0.0030 | LSB | model (model_check) |
-| settling to 0.5 LSB, rising | full-scale step from the clock edge | 269.7 | 313.0 | 353.3 | ns | extracted (settle, 0de98ba) |
-| settling to 0.5 LSB, falling | as above | 168.5 | 209.5 | 209.5 | ns | extracted (settle, 0de98ba) |
-| carry glitch, 511 to 512 and back | mean error over the 500 ns after the edge | 0.068 | 0.068 | 0.180 | LSB | extracted (glitch) |
+| settling to 0.5 LSB, rising | full-scale step from the clock edge | 362.1 | 383.9 | 383.9 | ns | extracted (settle, b8b68bf) |
+| settling to 0.5 LSB, falling | as above | 168.9 | 209.7 | 209.7 | ns | extracted (settle, b8b68bf) |
+| carry glitch, 511 to 512 and back | mean error over the 500 ns after the edge | 0.022 | 0.066 | 0.174 | LSB | extracted (glitch, b8b68bf) |
 | output amplifier phase margin | codes 0, 512, 1023 | 63.0 | 72.3 | 91.8 | deg | extracted (stability) |
 | output amplifier unity-gain frequency | code 1023 | 8.71 | 11.20 | 14.68 | MHz | extracted (stability) |
 | output amplifier open-loop gain | code 1023 | 85.3 | 90.1 | 94.5 | dB | extracted (stability) |
 | output amplifier CMRR | least over the 63 carries | 76.5 | 84.6 | 94.5 | dB | extracted (carries) |
-| V-to-I loop phase margin | | 80.9 | 86.7 | 92.4 | deg | extracted (stability, 0de98ba) |
-| V-to-I output RB less VREF | code 512 | -0.030 | -0.014 | -0.014 | mV | extracted (bias, 0de98ba) |
-| power-up | supply ramped from 0 V in 1 us, code 512, to within 1 LSB | 16.2 | 22.0 | 28.8 | us | extracted (power_up, 0de98ba) |
-| zero-code offset, 3 sigma | 30 mismatch draws a corner | -5.91 | -5.87 to 5.41 | 5.50 | mV | extracted (offset) |
-| full-scale span error | VOUT(1023) - VOUT(0) - 1023 VREF / 425, 30 draws a corner | -19.1 | -18.0 to 10.5 | 13.9 | LSB | extracted (offset) |
-| power | code 512 | | 1.390 | | mW | extracted (power) |
+| V-to-I loop phase margin | | 79.7 | 90.0 | 95.8 | deg | extracted (stability, b8b68bf) |
+| VB_SRC loop phase margin, slow mode | code 1023 | 86.9 | 87.2 | 87.2 | deg | extracted (stability, b8b68bf) |
+| VB_SRC loop phase margin, fast mode | code 1023 | 58.7 | 63.0 | 63.0 | deg | extracted (stability, b8b68bf) |
+| VB_SRC loop crossover, slow / fast | code 1023 | 5.8 / 69.4 | 6.5 / 77.2 | 7.7 / 90.8 | kHz | extracted (stability, b8b68bf) |
+| V-to-I output RB less VREF | code 512 | -0.030 | -0.014 | -0.014 | mV | extracted (bias, b8b68bf) |
+| power-up | supply ramped from 0 V in 1 us, code 512, to within 1 LSB, the logic's whole count | 17.6 | 21.6 | 35.6 | us | extracted (power_up, b8b68bf) |
+| VOUT step at the change of mode | code 512, when FAST falls | 0.003 | 0.010 | 0.018 | LSB | extracted (power_up, b8b68bf) |
+| zero-code offset, 3 sigma | 30 mismatch draws a corner | -5.83 | -5.80 to 5.75 | 5.82 | mV | extracted (offset, b8b68bf) |
+| full-scale span error | VOUT(1023) - VOUT(0) - 1023 VREF / 425, 30 draws a corner | -13.5 | -10.4 to 11.1 | 11.2 | LSB | extracted (offset, b8b68bf) |
+| power | code 512 | | 1.314 | | mW | extracted (power, b8b68bf) |
 | unit-current sigma | 64 cells, 4 draws a corner | 0.202 | 0.217 to 0.276 | 0.336 | % | extracted array (cells) |
 | unit-current sigma | 1000 draws at ss_cold | 0.217 | 0.301 (median) | 0.405 | % | record (mc1000) |
 | resistor-unit sigma | the string's and R_FB's 32 units, one draw | 0.901 | 0.925 to 0.960 | 0.981 | % | model's block (model_mc) |
 | cell output resistance | drain at 0.400 V, least of 4 draws | 176 | 210 | 334 | Mohm | extracted array (cells) |
-| output noise density, 100 kHz | code 512 | 499 | 571 | 610 | nV/rtHz | extracted (noise, 0de98ba) |
-| output noise density, 100 kHz | code 1023 | 1011 | 1156 | 1234 | nV/rtHz | extracted (noise, 0de98ba) |
-| output noise, 1 kHz to 1 MHz | code 512 | 306 | 337 | 343 | uV rms | extracted (noise, 0de98ba) |
-| output noise, 1 kHz to 1 MHz | code 1023 | 616 | 679 | 689 | uV rms | extracted (noise, 0de98ba) |
+| output noise density, 100 kHz | code 512 | 55.8 | 64.5 | 73.2 | nV/rtHz | extracted (noise, b8b68bf) |
+| output noise density, 100 kHz | code 1023 | 85.2 | 93.6 | 102.9 | nV/rtHz | extracted (noise, b8b68bf) |
+| output noise, 1 kHz to 1 MHz | code 512 | 66.1 | 73.3 | 81.0 | uV rms | extracted (noise, b8b68bf) |
+| output noise, 1 kHz to 1 MHz | code 1023 | 112.1 | 118.0 | 125.5 | uV rms | extracted (noise, b8b68bf) |
 
 The full-code ramps cover all four corners; ss_hot is the largest, with a peak
 INL of 0.036 LSB against the model's nominal 0.044 LSB there.
@@ -139,9 +143,9 @@ Runs:
 - Every "extracted" and "model" figure is from a sign-off run (`.ci/run` on a
   clean clone with an empty HOME on 2026-12-23, which runs `signoff run
   signoff/gouri.toml`); the bench is named in the table. Rows that name
-  0de98ba are from the run of that commit, after the V-to-I mend; the others
-  are from the run of 52d86da, before it. The README's results table gives the
-  run of 0de98ba for every row.
+  b8b68bf are from the run of that commit, the bias's second version; the
+  others are from the run of 52d86da, on the first bias. The README's results
+  table gives the run of b8b68bf for every row.
 - Records: `make ramps` and `make mc1000` on commit fddad68 (the same circuit),
   written up in the records of the full-code ramps and of the mismatch sweep.
 - Plots: the step, loop-gain and noise plots from the plot runs of `make plots`
@@ -163,19 +167,19 @@ transient.
 
 | figure | value | run |
 |---|---|---|
-| testbench failures, Verilator and Icarus | 0 of 44631 checks each | logic_tb |
+| testbench failures, Verilator and Icarus | 0 of 45721 checks each | logic_tb |
 | unknown outputs after reset, Icarus | 0 | logic_tb |
 | routing, antenna, slew, capacitance and fanout violations | 0 | logic_flow |
-| setup slack, slow corner (ss, 100 C, 1.60 V) | 7.857 ns | logic_flow |
-| hold slack, slow corner | 1.052 ns | logic_flow |
-| setup slack, fast corner (ff, -40 C, 1.95 V) | 9.245 ns | logic_flow |
-| hold slack, fast corner | 0.653 ns | logic_flow |
+| setup slack, slow corner (ss, 100 C, 1.60 V) | 7.543 ns | logic_flow |
+| hold slack, slow corner | 0.925 ns | logic_flow |
+| setup slack, fast corner (ff, -40 C, 1.95 V) | 9.160 ns | logic_flow |
+| hold slack, fast corner | 0.289 ns | logic_flow |
 
 The register closes at a 500 ns clock through the kit's stock OpenROAD flow on
 sky130hd (`flow/`), timed at both corners with a 5 % derate. Inputs are given
 300 ns after the clock edge and the outputs 10 ns to reach the switch drivers.
-The figures are from the sign-off run above; the per-corner slacks are the flow's
-own report of that run.
+The figures are from the sign-off run of b8b68bf; the per-corner slacks are the
+flow's own report of that run.
 
 ## Plots
 
