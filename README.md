@@ -83,7 +83,15 @@ figure by corner.
 In the same run the model's 99th-percentile peak DNL and INL were at most
 0.292 and 0.624 LSB (ss_cold, sample 1), and its SNR, with the `.noise` output
 noise, 60.5 to 60.6 dB, against 52.8 to 53.7 with the first bias.
-CI_VERDICT_PLACEHOLDER
+`signoff run signoff/iarray.toml` (DRC, LVS, extraction and unit_sigma on the
+array alone, and the layout fault caught by LVS) ended SIGNOFF PASS.
+`signoff run signoff/gouri.toml` ended SIGNOFF OPEN with only the rows listed
+in `signoff/pending` open (bias_loop_margin and power_up_target, 26 of 28
+items), and caught its four planted faults (the Miller capacitor at a tenth,
+the string cell with three of its four units, the thermometer compare `>=` for
+`>`, and a FAST count of 16 CLK periods). `.ci/run` took 60 minutes, against
+the 35-minute target, and prints each bench's wall time: the carries bench and
+its rerun by model_check at ss_cold set most of it.
 
 The long records run outside CI. The full-code ramps (`make ramps`) give a peak
 DNL of at most 0.019 LSB and a peak INL of at most 0.036 LSB, both at ss_hot,
