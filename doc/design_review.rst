@@ -143,12 +143,12 @@ clean clone of the commit named in the README's results.
    * - R22
      - at ff, 1.71 V, 85 C with res and cap low the span is 19 LSB short in steady state: R_bias 3.3 mV under VREF and the VB_SRC trim at the end of its range
      - high
-     - the V-to-I is mended (R29), and the trim gives way to one integrating loop whose integrator has the whole range (design notes, 78): at the crossing the loop keeps 252 mV from its range ends (bias)
+     - the V-to-I is mended (R29), and the trim gives way to one integrating loop whose integrator has the whole range (design notes, 78): at the crossing the loop keeps 424 mV from its range ends and the nominal span is -0.70 LSB (sign-off run of b8b68bf)
      - bias at every corner and at the crossing (rbias_err_mv, loop_margin_mv, project rows bias_loop_margin and bias_loop_margin_ff_hot_low); power_up_ff_hot_low and span_ff_hot_low; ``benches/crossings.toml`` for the other crossings
    * - R23
      - output noise of 770 uV rms at ss_hot, code 1023, an 8.4-bit DAC in noise
      - medium
-     - one integrating VB_SRC loop crossing over near 6 kHz in operation filters the reference chain, and a 2 kHz filter quiets the level shift after the integrator: 99.8 nV/rtHz and 117 uV at ss_hot, code 1023 (noise, tree of 990272c), against 1448 and 770
+     - one integrating VB_SRC loop crossing over near 6 kHz in operation filters the reference chain, and a 2 kHz filter quiets the level shift after the integrator: 102.9 nV/rtHz and 125.5 uV at ss_hot, code 1023 (noise, sign-off run of b8b68bf), against 1448 and 770
      - noise at codes 512 and 1023, every corner, with the fixture's slow mode (noise_density, noise_total)
    * - R24
      - the period-averaged output of a near-full-scale tone has a second harmonic at -59 dBc, because rising steps drive the cells into triode and falling ones do not

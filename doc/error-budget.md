@@ -122,14 +122,15 @@ transfer (design notes, 73).
 
 Glitch bench, the major carry through the logic both ways: the output's error
 against the new static level, averaged over the 500 ns after the clock edge
-(project row carry_glitch, 0.25 LSB; target 0.2 LSB):
+(project row carry_glitch, 0.25 LSB; target 0.2 LSB), from the sign-off run of
+b8b68bf:
 
 | corner | 511 to 512 (LSB) | 512 to 511 (LSB) |
 |---|---|---|
-| tt | 0.068 | 0.064 |
-| ss_cold | 0.180 | 0.025 |
-| ss_hot | 0.158 | 0.037 |
-| ff_cold | 0.028 | 0.068 |
+| tt | 0.062 | 0.066 |
+| ss_cold | 0.174 | 0.027 |
+| ss_hot | 0.152 | 0.038 |
+| ff_cold | 0.022 | 0.073 |
 
 The error is a tail of about 150 ns, not a spike: the tap filter's settling
 differs between a rising carry (tap 0, 16 Ru of string behind it) and a
@@ -274,7 +275,9 @@ not traced. The nominal span at the fast, hot, low-supply crossing is
 ## Power
 
 Power bench, code 512 through the logic, averaged over a transient (row
-2.0 mW at tt): 1.390 mW.
+2.0 mW at tt): 1.314 mW in the sign-off run of b8b68bf, against 1.390 with the
+first bias. The coarse stack and its sink branch left, and the replica's
+reference string (10 uA) and the level shift (6 uA) came in.
 
 ## Noise
 
