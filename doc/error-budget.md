@@ -203,8 +203,10 @@ of the transconductor's twelve output units reach C_int.
 The crossover is G_s R_D Gm A_f / (2 pi C_int): about 5 to 9 kHz slow and
 60 to 100 kHz fast. At DC, G2 carries only gates, so the balance error is the
 transconductor's offset over R_D, 3.6 nA of the replica's 10 uA for each mV
-on D. The systematic part is 1.7 to 5.9 mV over the corners (bias), a gain
-error of 0.3 to 1.2 LSB at full scale, and it is the same in both modes.
+on D. The systematic part is 2.1 to 5.7 mV over the corners (bias, sign-off
+run of b8b68bf), 0.08 to 0.2 % of the cell current, a gain error of 0.8 to
+2.1 LSB at full scale that the span rows carry, and it is the same in both
+modes.
 
 VB_SRC noise at 100 kHz, tt, code 1023, by source (.noise of VB_SRC in a
 copy of the cells bench with the array as load, tree of 990272c), budget
