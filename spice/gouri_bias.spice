@@ -82,7 +82,7 @@ XPC1 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=3
 XPC2 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPC3 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPC4 D PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* copy into the replica's reference string
+* copy into the replica's reference string, five units as for r_bias
 XPD0 RR PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPD1 RR PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPD2 RR PG VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -270,8 +270,8 @@ XRR83 rr2 rr1 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 XRR84 rr1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 
 * replica of five cells
-* gates on vb_src through 29 kohm and 9 pf, so kicks are not rectified; the pole
-* near 300 khz sits inside the fast loop
+* gates on vb_src through 29 kohm and about 9 pf, so kicks are not rectified;
+* 29 and not 44 kohm, because the pole sits inside the fast loop (52.5 deg at 44)
 XRF VB_SRC VBR VSS sky130_fd_pr__res_high_po w=0.35 l=29
 XCF VSS VBR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=20
 * cascode gates from vc0, not from the kicked vb_cas
@@ -306,7 +306,7 @@ XQC4 D VBCR QS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps
 * d load, so the loop's first stage is a flat gain g_s r_d of 24 to 39 up to 1 mhz
 * its current is the balance error: 1 mv on d is 3.6 na of the replica's 10 ua
 XRD D rr82 VSS sky130_fd_pr__res_high_po w=0.35 l=278
-* no capacitor on d: its own 0.3 pf keeps its pole near 1 mhz, above the fast loop
+* no capacitor on d, so d's pole on its own few hundred ff stays above the fast loop
 
 * start-up slew path, fast mode only
 * d clamps at 0.6 to 1.1 v over the corners while the replica is short, and the
@@ -327,7 +327,8 @@ XGT TG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=10
 XG1A GA D TG TG sky130_fd_pr__pfet_01v8_lvt w=16 l=4
 XG1B GB rr82 TG TG sky130_fd_pr__pfet_01v8_lvt w=16 l=4
 * twelve-unit diodes; one output unit each way always reaches c_int, the other
-* eleven only in fast mode and dump to the rails in slow mode, so gm steps by 12
+* eleven only in fast mode and dump to the rails in slow mode, so gm steps by 12.
+* w 1 l 4 units keep the mirror poles above the fast loop (w 2 l 8 left 44 deg)
 XG2A0 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 XG2A1 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 XG2A2 GA GA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
@@ -400,7 +401,8 @@ XG4F7 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XG4F8 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XG4F9 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 XG4F10 GSP GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
-* steering switches: transmission gates onto c_int, whose two halves' charges cancel
+* steering switches: transmission gates onto c_int, whose two halves' charges cancel;
+* l 0.5, a quarter of the channel charge of l 2
 XGNN G2 FAST GSN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XGNP G2 FASTB GSN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XGPN G2 FAST GSP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5

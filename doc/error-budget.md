@@ -197,8 +197,8 @@ of the transconductor's twelve output units reach C_int.
 | transconductor, 0.1 uA a side | gm about 2.9 uS | 1/12 slow, 12/12 fast |
 | C_int on G2 | about 100 pF (ten W 60 L 20 gates) | |
 | follower to VB_SRC | | about 0.85 |
-| replica gate filter | pole near 300 kHz | inside the loop |
-| D with R_D | pole near 1 MHz | inside the loop |
+| replica gate filter | 29 kohm and about 9 pF | inside the fast loop |
+| D with R_D | its own parasitics, no capacitor | above the fast loop |
 
 The crossover is G_s R_D Gm A_f / (2 pi C_int): about 5 to 9 kHz slow and
 60 to 100 kHz fast. At DC, G2 carries only gates, so the balance error is the
@@ -209,8 +209,8 @@ run of b8b68bf), 0.08 to 0.2 % of the cell current, a gain error of 0.8 to
 modes.
 
 VB_SRC noise at 100 kHz, tt, code 1023, by source (.noise of VB_SRC in a
-copy of the cells bench with the array as load, tree of 990272c), budget
-10 nV/rtHz:
+copy of the cells bench with the array as load, tree of 990272c, before R_D
+moved to rr82 and to 0.28 Mohm; design notes, 88), budget 10 nV/rtHz:
 
 | source | nV/rtHz |
 |---|---|
