@@ -35,7 +35,7 @@ the clock edge for a full-scale step, so a new code can follow every 500 ns.
 One loop sets VB_SRC, the current cells' gate line: a five-cell replica fed
 with 5 Iu from the V-to-I's mirror, a transconductor that integrates the
 replica's error onto about 100 pF, and a class-AB follower at the array. It has
-two modes. In operation it crosses over near 6 kHz, so the noise of the
+two modes. In operation it crosses over at 6 to 8 kHz, so the noise of the
 reference chain above that is filtered. For start-up it runs about twelve times
 faster, and a clamp on the replica's drain slews the integrator.
 
