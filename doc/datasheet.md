@@ -41,10 +41,14 @@ faster, and a clamp on the replica's drain slews the integrator.
 
 | step | what happens |
 |---|---|
-| supply and IBIAS rise | the V-to-I starts, with a boost on its tail until the cell current passes about 1 uA |
+| supply, VREF and IBIAS rise | the V-to-I starts, with a boost on its tail until the cell current passes about 1 uA |
 | RST_N low | the code is 0 and the logic's FAST line is high: the VB_SRC loop is in its fast mode |
 | RST_N high, 128 CLK periods | the fast loop and its slew path bring VB_SRC to its level |
 | 128th CLK edge | FAST falls from a flip-flop and the loop changes to its slow mode |
+
+VREF and IBIAS must be at their levels before RST_N rises. A reference that
+arrives or steps later needs another pulse on RST_N, because the slow mode
+follows it far more slowly than the count.
 
 The output is within 1 LSB of its level before the count ends (power-up row
 below), but the noise figures hold only in the slow mode, so at least 128 CLK
