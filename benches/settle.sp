@@ -40,7 +40,9 @@ if $same ne 0
 end
 alter vstatic dc = 0
 set prev = "$curplot"
-tran 1n 12u 0 2n
+* 0.5 ns maximum step: at ff, 1.89 v, 85 c the rise read 397.9, 398.7 and
+* 400.2 ns at 2, 1 and 0.5 ns
+tran 1n 12u 0 0.5n
 strcmp same "$curplot" "$prev"
 strcmp b1 "$v1023" "nan"
 strcmp b0 "$v0" "nan"

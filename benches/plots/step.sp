@@ -42,7 +42,8 @@ end
 * the step through the logic
 alter vstatic dc = 0
 set prev = "$curplot"
-tran 1n 9.3u 3.7u 2n
+* the settle bench's maximum step
+tran 1n 9.3u 3.7u 0.5n
 strcmp same "$curplot" "$prev"
 strcmp b1 "$top" "nan"
 strcmp b0 "$bottom" "nan"
