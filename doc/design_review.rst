@@ -5,7 +5,8 @@ Each failing case found by the reviews of the architecture, with its severity,
 the fix or the reason for none, and the test or run that covers it. R1 to R10
 come from the review of the first architecture, D1 to D3 from the review of its
 second version, R11 to R21 from the review of the first whole-circuit run, R22
-to R30 from the review after every row of the specification was met.
+to R30 from the review after every row of the specification was met, and R31
+from a settle run at the fast, hot, high-supply crossing.
 Severity is high where a row of the specification would fail, medium where a
 budget or target would, and low where only the evidence was missing.
 "Sign-off run" is ``signoff run signoff/gouri.toml`` made by ``.ci/run`` on a
@@ -185,3 +186,8 @@ clean clone of the commit named in the README's results.
      - medium
      - the logic drives FAST for 128 CLK periods after RST_N; the static fixture drives FAST from the parameter fast (slow by default, fast in stability's second pass), benches that start from an operating point hold it there (fast_fixed), and power_up alone runs the whole count and ends over 100 us after it (design notes, 77 and 86)
      - noise and stability in their modes; power_up (fast_off_us, mode_step_lsb); logic_tb with the count, its reset state and a reset in the middle of the count; the fault fast_count_short
+   * - R31
+     - the full-scale rise at ff, 1.89 V, 85 C took 400.2 ns: VB_CAS's kick recovered on about 400 ns
+     - high
+     - VB_CAS buffer at four times the current and width (design notes, 89)
+     - settle at that crossing (settling_ff_hot_high)

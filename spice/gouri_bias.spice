@@ -580,13 +580,16 @@ XKD6 VD0 VD0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
 XKD7 VD0 VD0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
 
 * vb_cas buffer
-* lvt pair for tail headroom at 0.94 v, pmos load w/l 4
-XNCT0 TC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
-XNCT1 TC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
-XC1A OCA VC0 TC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2
-XC1B VB_CAS VB_CAS TC VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2
-XC2A OCA OCA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2
-XC2B VB_CAS OCA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2
+* 16 ua tail: the cascodes' kick on a full-scale rise, 20 mv at ff and 85 c,
+* decays on about 90 ns. pair and load grew with it at the same densities, so
+* vb_cas and the tail headroom keep their levels.
+* lvt pair for tail headroom at 0.94 v, pmos load w/l 16
+XNCT0 TC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4
+XNCT1 TC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4
+XC1A OCA VC0 TC VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2
+XC1B VB_CAS VB_CAS TC VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2
+XC2A OCA OCA VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2
+XC2B VB_CAS OCA VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2
 * 12 pf gate decap, the buffer's dominant pole
 XCVC VSS VB_CAS VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20
 .ends gouri_bias

@@ -828,3 +828,36 @@ supply ramp with FAST high for 60 us) unless a bench is named.
     29 kohm for the fast mode's margin (52.5 to 58.7 deg at ss_cold); the
     rise at ss_hot still settles in 383.6 ns with VB_SRC 0.1 uV off at
     3 us (settle).
+
+## Settling at the fast, hot, high-supply crossing
+
+Figures from the settle bench at ff_cold with 85 C (ff, 1.89 V, res and cap
+low: the project row settling_ff_hot_high), and from a scratch copy of it that
+also records VB_CAS and SUM: before the fix on the tree of 11708ec, after it
+on the commit that makes it.
+
+89. **The full-scale rise missed 400 ns at ff, 1.89 V, 85 C.** The settle
+    bench's 2 ns maximum step read the rise short: 397.9 ns, then 398.7 at 1
+    ns, 400.2 at 0.5 ns and 403.0 at 0.25 ns. The slow tail crossed the band's
+    edge at a shallow slope, so small errors in the waveform moved the time.
+    On the rising step the 63 cascodes' drains fall from the dump level
+    towards SUM, which the cells pull down to 0.195 V, and their gate-drain
+    charge kicked VB_CAS down 24.0 mV, 41.5 ns after the clock edge. The
+    VB_CAS buffer, a five-transistor amplifier on a 4 uA tail, brought it back
+    on a time constant of about 400 ns (2.1 mV low at 400 ns and 0.45 mV at 1
+    us, at a 1 ns step), and VOUT's tail followed it. The rows at the four
+    corners had only the high supply or the high temperature, and the
+    crossings outside CI held ff at 85 C at 1.71 V alone. Fix: the buffer at
+    four times the tail current and width, at the same densities (16 uA, pair
+    W 16 L 2, load W 32 L 2), so VB_CAS's level and the tail's headroom keep.
+    The kick is 20.3 mV at 29.5 ns and decays on about 90 ns, 0.24 mV at 400
+    ns. At 0.5 ns the rise takes 328.2 ns at the crossing (328.7 at 0.25 ns,
+    so the bench keeps 0.5 ns) and 308.6, 300.8, 326.3 and 299.0 ns at tt,
+    ss_cold, ss_hot and ff_cold, and VB_SRC is within 5 uV at 400 ns. The
+    VB_CAS loop keeps 87.0 deg at ff_cold with a 2.25 MHz crossover
+    (stability), power at tt is 1.340 mW (power), power-up, the mode step and
+    the carries are unchanged (power_up, ss_cold and ff_cold; carries, ss_hot,
+    least carry 0.953 LSB), and the carry glitch at ss_cold is 0.181 LSB
+    against 0.174 (glitch). Each device keeps its instance, so the mismatch
+    draws keep their order (cells, ss_hot: unit sigma 0.194 to 0.250 %, Ro 176
+    to 237 Mohm).
