@@ -581,8 +581,8 @@ XKD7 VD0 VD0 VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=20
 
 * vb_cas buffer
 * 16 ua tail: the cascodes' kick on a full-scale rise, 20 mv at ff and 85 c,
-* decays on about 90 ns. pair and load grew with it at the same densities, so
-* vb_cas and the tail headroom keep their levels.
+* decays on 70 to 90 ns. pair and load grew with it at the same densities, so
+* vb_cas keeps its level and the tail loses about 10 mv of headroom.
 * lvt pair for tail headroom at 0.94 v, pmos load w/l 16
 XNCT0 TC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4
 XNCT1 TC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4

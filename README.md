@@ -42,7 +42,9 @@ stability bench reads a copy of the core with loop probes cut in
 
 ## Results
 
-The figures below are from the sign-off run of commit b8b68bf on 2026-12-23:
+The figures below are from the sign-off run of commit b8b68bf on 2026-12-23,
+except the settling, power and carry-glitch rows, which are from the sign-off
+run of 1dd964c on 2026-12-24 (the VB_CAS buffer at four times its current):
 `.ci/run` on a clean clone with an empty HOME, read from its
 `build/signoff/gouri/spec/values.csv` and the benches' logs. "Extracted" is
 the whole circuit with the drawn current-cell array extracted (capacitance
@@ -54,19 +56,20 @@ figure by corner.
 |---|---|---|---|---|
 | carry_step, each of the 63 carries, codes held static | 0.5 to 1.5 LSB | 0.953 (ss_hot) | up to 1.002 | extracted |
 | ramp_linearity, 128-code ramp at tt | at most 0.25 LSB | 0.009 | | extracted |
-| settling, full-scale step to 0.5 LSB | at most 400 ns | 383.9 (tt) | 168.9 at best | extracted |
+| settling, full-scale step to 0.5 LSB | at most 400 ns | 326.3 (ss_hot) | 166.6 at best | extracted |
+| settling_ff_hot_high (project), ff, 1.89 V, 85 C, res and cap low | at most 400 ns | 328.2 | | extracted |
 | amp_phase_margin | at least 55 deg | 62.9 (ff_cold) | up to 91.8 | extracted |
 | bias_phase_margin, both modes of the VB_SRC loop | at least 55 deg | 58.7 (ss_cold, fast mode) | up to 95.8 | extracted |
 | power_up, code 512, the logic's whole count | at most 50 us | 35.6 (ss_cold) | 17.6 at best (ss_hot) | extracted |
 | zero_offset, 3 sigma of 30 draws | within 10 mV | -5.83 (ss_hot) | -5.83 to 5.82 | extracted |
-| power at tt, code 512 | at most 2.0 mW | 1.314 | | extracted |
+| power at tt, code 512 | at most 2.0 mW | 1.340 | | extracted |
 | unit_sigma, 4 draws a corner | at most 0.4 % | 0.327 (ss_cold) | 0.194 at best | extracted array |
 | dnl_inl_yield, 1000 draws, 2 samples a corner | at least 99 % | 100 at every corner | | model |
 | sfdr (stretch), reached by 99 % of draws | at least 62 dB | 67.4 (ss_cold, sample 1) | up to 70.8 | model |
 | model_agreement, 63 carries | at most 0.1 LSB | 0.0030 (ss_hot) | tt 0.0012, ss_cold 0.0005, ff_cold 0.0005 | model and extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | | Verilator and Icarus |
 | flow_violations, flow_slack | 0 violations, slack at least 0 ns | 0, 0.289 ns (fast corner, hold) | | OpenROAD flow |
-| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.174 (ss_cold, 511 to 512) | tt 0.066, ss_hot 0.152, ff_cold 0.073 | extracted |
+| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.181 (ss_cold, 511 to 512) | tt 0.072, ss_hot 0.164, ff_cold 0.065 | extracted |
 | full_scale_span (project), 30 draws | within 20 LSB | -13.5 (ss_cold) | up to 11.2 | extracted |
 | noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 102.9 (ss_hot, code 1023) | 55.8 at best (ff_cold, code 512) | extracted, .noise |
 | noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 125.5 (ss_hot, code 1023) | 66.1 at best (ff_cold, code 512) | extracted, .noise |
@@ -86,12 +89,14 @@ noise, 60.5 to 60.6 dB, against 52.8 to 53.7 with the first bias.
 `signoff run signoff/iarray.toml` (DRC, LVS, extraction and unit_sigma on the
 array alone, and the layout fault caught by LVS) ended SIGNOFF PASS.
 `signoff run signoff/gouri.toml` ended SIGNOFF OPEN with only the rows listed
-in `signoff/pending` open (bias_loop_margin and power_up_target, 26 of 28
-items), and caught its four planted faults (the Miller capacitor at a tenth,
-the string cell with three of its four units, the thermometer compare `>=` for
-`>`, and a FAST count of 16 CLK periods). `.ci/run` took 60 minutes, against
-the 35-minute target, and prints each bench's wall time: the carries bench and
-its rerun by model_check at ss_cold set most of it.
+in `signoff/pending` open (bias_loop_margin and power_up_target, 27 of 29
+items in the run of 1dd964c), and caught its four planted faults (the Miller
+capacitor at a tenth, the string cell with three of its four units, the
+thermometer compare `>=` for `>`, and a FAST count of 16 CLK periods).
+`.ci/run` took 60 minutes for b8b68bf on an idle machine and 128 minutes for
+1dd964c with one more bench run beside it, against the 35-minute target, and
+prints each bench's wall time: the carries bench and its rerun by model_check
+at ss_cold set most of it.
 
 The long records run outside CI. The full-code ramps (`make ramps`) give a peak
 DNL of at most 0.019 LSB and a peak INL of at most 0.036 LSB, both at ss_hot,

@@ -113,9 +113,10 @@ corner; "record" is a long run outside CI. Runs are named below the table.
 | SFDR, 99 % of draws | 199.7 kHz, 0.5 dB below full scale, 2 MS/s | 67.4 | 68.2 to 70.2 | 70.8 | dB | model (model_mc, b8b68bf) |
 | SNR, 99 % of draws | as above, `.noise` output noise added | 60.48 | 60.55 to 60.61 | 60.62 | dB | model (model_mc, b8b68bf) |
 | model against transistors | largest difference of the 63 carries | 0.0005 | 0.0012 | 0.0030 | LSB | model (model_check) |
-| settling to 0.5 LSB, rising | full-scale step from the clock edge | 362.1 | 383.9 | 383.9 | ns | extracted (settle, b8b68bf) |
-| settling to 0.5 LSB, falling | as above | 168.9 | 209.7 | 209.7 | ns | extracted (settle, b8b68bf) |
-| carry glitch, 511 to 512 and back | mean error over the 500 ns after the edge | 0.022 | 0.066 | 0.174 | LSB | extracted (glitch, b8b68bf) |
+| settling to 0.5 LSB, rising | full-scale step from the clock edge | 299.0 | 308.6 | 326.3 | ns | extracted (settle, 1dd964c) |
+| settling to 0.5 LSB, rising | ff, 1.89 V, 85 C, res and cap low | | 328.2 | | ns | extracted (settle, 1dd964c) |
+| settling to 0.5 LSB, falling | four corners | 166.6 | 207.2 | 207.2 | ns | extracted (settle, 1dd964c) |
+| carry glitch, 511 to 512 and back | mean error over the 500 ns after the edge | 0.019 | 0.072 | 0.181 | LSB | extracted (glitch, 1dd964c) |
 | output amplifier phase margin | codes 0, 512, 1023 | 63.0 | 72.3 | 91.8 | deg | extracted (stability) |
 | output amplifier unity-gain frequency | code 1023 | 8.71 | 11.20 | 14.68 | MHz | extracted (stability) |
 | output amplifier open-loop gain | code 1023 | 85.3 | 90.1 | 94.5 | dB | extracted (stability) |
@@ -129,7 +130,7 @@ corner; "record" is a long run outside CI. Runs are named below the table.
 | VOUT step at the change of mode | code 512, when FAST falls | 0.003 | 0.010 | 0.018 | LSB | extracted (power_up, b8b68bf) |
 | zero-code offset, 3 sigma | 30 mismatch draws a corner | -5.83 | -5.80 to 5.75 | 5.82 | mV | extracted (offset, b8b68bf) |
 | full-scale span error | VOUT(1023) - VOUT(0) - 1023 VREF / 425, 30 draws a corner | -13.5 | -10.4 to 11.1 | 11.2 | LSB | extracted (offset, b8b68bf) |
-| power | code 512 | | 1.314 | | mW | extracted (power, b8b68bf) |
+| power | code 512 | | 1.340 | | mW | extracted (power, 1dd964c) |
 | unit-current sigma | 64 cells, 4 draws a corner | 0.202 | 0.217 to 0.276 | 0.336 | % | extracted array (cells) |
 | unit-current sigma | 1000 draws at ss_cold | 0.217 | 0.301 (median) | 0.405 | % | record (mc1000) |
 | resistor-unit sigma | the string's and R_FB's 32 units, one draw | 0.901 | 0.925 to 0.960 | 0.981 | % | model's block (model_mc) |
@@ -145,15 +146,17 @@ INL of 0.036 LSB against the model's nominal 0.044 LSB there.
 Runs:
 
 - Every "extracted" and "model" figure is from a sign-off run (`.ci/run` on a
-  clean clone with an empty HOME on 2026-12-23, which runs `signoff run
+  clean clone with an empty HOME on 2026-12-23 or 2026-12-24, which runs `signoff run
   signoff/gouri.toml`); the bench is named in the table. Rows that name
-  b8b68bf are from the run of that commit, the bias's second version; the
-  others are from the run of 52d86da, on the first bias. The README's results
+  b8b68bf are from the run of that commit, the bias's second version, and
+  rows that name 1dd964c from the run of that commit, with the VB_CAS buffer
+  at four times its current; the others are from the run of 52d86da, on the
+  first bias. The README's results
   table gives the run of b8b68bf for every row.
 - Records: `make ramps` and `make mc1000` on commit fddad68 (the same circuit),
   written up in the records of the full-code ramps and of the mismatch sweep.
-- Plots: the step, loop-gain and noise plots from the plot runs of `make plots`
-  on the circuit of b8b68bf; the model's yield plot from `make plots` on commit
+- Plots: the step and noise plots from the plot runs of `make plots` on the
+  circuit of 1dd964c, the loop-gain plot on that of b8b68bf; the model's yield plot from `make plots` on commit
   0d55203, and the full-code DNL and INL plot from the ramps record, both on
   the first bias and not run again.
 

@@ -849,12 +849,13 @@ on the commit that makes it.
     corners had only the high supply or the high temperature, and the
     crossings outside CI held ff at 85 C at 1.71 V alone. Fix: the buffer at
     four times the tail current and width, at the same densities (16 uA, pair
-    W 16 L 2, load W 32 L 2), so VB_CAS's level and the tail's headroom keep.
-    The kick is 20.3 mV at 29.5 ns and decays on about 90 ns, 0.24 mV at 400
-    ns. At 0.5 ns the rise takes 328.2 ns at the crossing (328.7 at 0.25 ns,
-    so the bench keeps 0.5 ns) and 308.6, 300.8, 326.3 and 299.0 ns at tt,
-    ss_cold, ss_hot and ff_cold, and VB_SRC is within 5 uV at 400 ns. The
-    VB_CAS loop keeps 87.0 deg at ff_cold with a 2.25 MHz crossover
+    W 16 L 2, load W 32 L 2), so VB_CAS keeps its level, and the tail keeps
+    0.105 V of headroom at ss_hot against 0.118 (stability, sign-off run of
+    1dd964c). The kick is 20.3 mV at 29.5 ns and decays on about 90 ns, 0.24
+    mV at 400 ns. At 0.5 ns the rise takes 328.2 ns at the crossing (328.7 at
+    0.25 ns, so the bench keeps 0.5 ns) and 308.6, 300.8, 326.3 and 299.0 ns
+    at tt, ss_cold, ss_hot and ff_cold, and VB_SRC is within 5 uV at 400 ns.
+    The VB_CAS loop keeps 87.0 deg at ff_cold with a 2.25 MHz crossover
     (stability), power at tt is 1.340 mW (power), power-up, the mode step and
     the carries are unchanged (power_up, ss_cold and ff_cold; carries, ss_hot,
     least carry 0.953 LSB), and the carry glitch at ss_cold is 0.181 LSB

@@ -123,14 +123,14 @@ transfer (design notes, 73).
 Glitch bench, the major carry through the logic both ways: the output's error
 against the new static level, averaged over the 500 ns after the clock edge
 (project row carry_glitch, 0.25 LSB; target 0.2 LSB), from the sign-off run of
-b8b68bf:
+1dd964c:
 
 | corner | 511 to 512 (LSB) | 512 to 511 (LSB) |
 |---|---|---|
-| tt | 0.062 | 0.066 |
-| ss_cold | 0.174 | 0.027 |
-| ss_hot | 0.152 | 0.038 |
-| ff_cold | 0.022 | 0.073 |
+| tt | 0.072 | 0.057 |
+| ss_cold | 0.181 | 0.019 |
+| ss_hot | 0.164 | 0.025 |
+| ff_cold | 0.030 | 0.065 |
 
 The error is a tail of about 150 ns, not a spike: the tap filter's settling
 differs between a rising carry (tap 0, 16 Ru of string behind it) and a
@@ -143,24 +143,29 @@ because the mux's nfet resistance does not track R_FB C_LEAD.
 
 Settle bench, through the logic, full-scale steps each way, the last exit from
 0.5 LSB about the static level, and VB_SRC's error 400 ns and 3 us after the
-rising edge (budget 50 uV at 400 ns), from the sign-off run of b8b68bf:
+rising edge (budget 50 uV at 400 ns), at a 0.5 ns maximum step, from the
+sign-off run of 1dd964c:
 
 | corner | rise (ns) | fall (ns) | VB_SRC error at 400 ns (uV) | at 3 us (uV) |
 |---|---|---|---|---|
-| tt | 383.9 | 209.7 | 10.7 | -0.3 |
-| ss_cold | 362.1 | 204.6 | 6.4 | 0.5 |
-| ss_hot | 383.6 | 195.6 | 10.5 | -0.1 |
-| ff_cold | 375.3 | 168.9 | 12.1 | -0.2 |
+| tt | 308.6 | 207.2 | -1.9 | 0.1 |
+| ss_cold | 300.8 | 204.9 | -0.6 | 0.7 |
+| ss_hot | 326.3 | 196.2 | -4.5 | 0.3 |
+| ff_cold | 299.0 | 166.6 | -0.2 | 0.3 |
+| ff, 1.89 V, 85 C, res and cap low | 328.2 | 193.8 | -2.3 | -0.3 |
 
 The rising step is the longer. The 63 cells pull SUM down and into triode, the
-amplifier slews, and VB_SRC's kick recovers through the class-AB follower. With
-the bias's second version the rise is 16 to 106 ns longer than with the first
-(313.0, 321.4, 353.5 and 269.2 ns in the run of 0de98ba) and VB_SRC is 6 to
-12 uV off at 400 ns against 3 to 4; the follower's gates now sit on C_int and
-on a filtered level shift instead of diode nodes, and the cause of the longer
-recovery was not traced further. The slow loop leaves no tail: VB_SRC is within
-0.5 uV at 3 us at every corner. The rise at tt and ss_hot, 384 ns, is the
-thinnest margin of the settling row.
+amplifier slews, and VB_SRC's kick recovers through the class-AB follower. The
+cascodes' drains fall from the dump level at the same time, and their
+gate-drain charge kicks VB_CAS down about 20 mV. The VB_CAS buffer (16 uA
+tail, its gate decap the dominant pole) crosses over at 1.74 to 2.32 MHz
+(stability), a time constant of 69 to 92 ns, so VB_CAS is within 0.3 mV by
+400 ns. That is above the architecture's 30 ns for the bias lines (pending,
+vbcas-recovery-target), with 72 ns of margin left on the row. The fast, hot,
+high-supply crossing is the project row settling_ff_hot_high. ss at 1.89 V
+and 85 C with res and cap high gave the slowest rise measured, 338.8 ns
+(`signoff sim` outside CI on the tree of 1dd964c). With the first VB_CAS buffer (4 uA)
+the rise took up to 403.0 ns at the crossing (design notes, 89).
 
 ## Loops
 
@@ -277,8 +282,9 @@ not traced. The nominal span at the fast, hot, low-supply crossing is
 ## Power
 
 Power bench, code 512 through the logic, averaged over a transient (row
-2.0 mW at tt): 1.314 mW in the sign-off run of b8b68bf, against 1.390 with the
-first bias. The coarse stack and its sink branch left, and the replica's
+2.0 mW at tt): 1.340 mW in the sign-off run of 1dd964c, against 1.390 with the
+first bias. The VB_CAS buffer's 16 uA tail adds 0.026 mW to the 1.314 of the run
+of b8b68bf. The coarse stack and its sink branch left, and the replica's
 reference string (10 uA) and the level shift (6 uA) came in.
 
 ## Noise
