@@ -237,6 +237,10 @@ and targets that are not met stand in the pending list with their best figures:
   at ss_cold in the sign-off run, a median of 0.301 % over 1000 draws), and one
   draw of 1000 at ss_cold reaches 0.405 %, over the 0.4 % row that the sign-off
   run's four draws a corner meet.
+- VB_CAS recovery. The VB_CAS buffer recovers from the cascodes' kick on a
+  full-scale rise with a time constant of 69 to 92 ns, against the
+  architecture's 30 ns target; the rise still settles in at most 328.2 ns at
+  the four corners and the fast, hot, high-supply crossing.
 - Cell output resistance. 176 Mohm at ss_hot against the 250 Mohm target. Its
   effect on the transfer is paid back inside each 16-code segment, so it shows
   as the short carries above and not as an INL bow.
