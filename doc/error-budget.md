@@ -159,9 +159,9 @@ amplifier slews, and VB_SRC's kick recovers through the class-AB follower. The
 cascodes' drains fall from the dump level at the same time, and their
 gate-drain charge kicks VB_CAS down about 20 mV. The VB_CAS buffer (16 uA
 tail, its gate decap the dominant pole) crosses over at 1.74 to 2.32 MHz
-(stability), a time constant of 69 to 92 ns, so VB_CAS is within 0.3 mV by
-400 ns. That is above the architecture's 30 ns for the bias lines (pending,
-vbcas-recovery-target), with 72 ns of margin left on the row. The fast, hot,
+(stability), a time constant of 69 to 92 ns, and at the crossing below VB_CAS
+is within 0.3 mV by 400 ns (design notes, 89). That is above the architecture's 30 ns for the bias lines (pending,
+vbcas-recovery-target), with 71.8 ns of margin left on the row. The fast, hot,
 high-supply crossing is the project row settling_ff_hot_high. ss at 1.89 V
 and 85 C with res and cap high gave the slowest rise measured, 338.8 ns
 (`signoff sim` outside CI on the tree of 1dd964c). With the first VB_CAS buffer (4 uA)
@@ -181,6 +181,8 @@ mode, from the sign-off run of b8b68bf:
 | ss_hot | 91.8 / 86.6 / 78.9 | 13.6 / 10.9 / 8.7 | 88.0 / 88.9 / 85.3 | 95.8 | 87.1 / 62.8 (5.8 / 69.4) | 89.9 |
 | ff_cold | 79.0 / 72.9 / 62.9 | 21.1 / 17.6 / 14.7 | 94.9 / 94.8 / 92.7 | 84.9 | 87.2 / 62.2 (7.7 / 90.8) | 89.9 |
 
+In the sign-off run of 1dd964c, with the VB_CAS buffer at four times its
+current, the VB_CAS loop keeps 86.3 to 87.0 deg at 1.74 to 2.32 MHz.
 The fast mode crosses over 11.6 to 11.9 times higher than the slow one (row
 bias_fast_ratio, at least 10). The amplifier's unity-gain frequency at ss_hot,
 code 1023, is 8.7 MHz, near the architecture's floor of 8 MHz.
