@@ -29,12 +29,12 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@
 
 # Generated netlists, remade from their generators.
-netlists: spice/gouri_core.spice spice/gouri_iarray.spice benches/common/logic_io.inc build/probed/gouri_core.spice
+netlists: spice/gouri_core.spice spice/gouri_iarray.spice benches/common/logic_io.inc benches/common/seed_code.inc build/probed/gouri_core.spice
 spice/gouri_core.spice: spice/gen_core.py
 	python3 $<
 spice/gouri_iarray.spice: spice/gen_iarray.py
 	python3 $<
-benches/common/logic_io.inc: benches/common/gen_logic_io.py
+benches/common/logic_io.inc benches/common/seed_code.inc &: benches/common/gen_logic_io.py
 	python3 $<
 
 # stability probes live only in this bench copy of the core and the bias

@@ -14,7 +14,9 @@ Vstatic STATIC 0 {vdd}
 * A seeded point stops short on its seed's side by up to the tolerance (0.006 lsb a
 * step at the default reltol), so each point is solved again from its own solution at
 * reltol 1e-6. Solving at 1e-6 from the start stalled gmin stepping at ff_cold.
+* The logic-level nodes are seeded at the code of each solve itself (design notes, 90).
 .include benches/common/seed.inc
+.include benches/common/seed_code.inc
 .option klu
 .control
 set num_threads=1
@@ -61,7 +63,13 @@ repeat 128
         echo "switch_drop_mv = $&t"
       end
 
-      * seeds for the next solve
+      * seeds for the next solve: the logic's at its code, the loops' from this one
+      let next_code = code_value
+      if ($coarse ne 0) & ($k lt 127)
+        let kn = $k + 1
+        let next_code = codes[kn]
+      end
+      alterparam seed_code = $&next_code
       set index = 0
       foreach node $seed_nodes
         let t = v($node)
