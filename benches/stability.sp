@@ -10,10 +10,34 @@ Vcode CODE 0 0
 Vclk CLK 0 0
 Vrst RST_N 0 0
 Vstatic STATIC 0 {vdd}
+* every ac and noise run starts from an operating point. Each is seeded with an
+* earlier solution on the loops' nodes and with the logic's levels at its code,
+* held in parameters (design notes, 90): an operating point at each code, then its
+* runs from its solution. Without seeds each took gmin stepping.
+.include benches/common/seed.inc
+.include benches/common/seed_code.inc
 .control
 set num_threads=1
 * output amplifier loop at codes 0, 512 and 1023
 foreach code 0 512 1023
+  * seeds at this code, from the last code's solution
+  alterparam seed_code = $code
+  reset
+  alter vcode dc = $code
+  set prev = "$curplot"
+  op
+  strcmp same "$curplot" "$prev"
+  if $same ne 0
+    set index = 0
+    foreach node $seed_nodes
+      let t = v($node)
+      alterparam seed$index = $&t
+      let next = $index + 1
+      set index = "$&next"
+    end
+  end
+  destroy all
+  reset
   alter vcode dc = $code
   alter @v.xcore.vstb_amp[acmag] = 1
   alter @i.xcore.istb_amp[acmag] = 0
@@ -116,6 +140,22 @@ foreach lp vi src cas fast
 end
 alterparam fast = 0
 reset
+* output noise density at 100 khz, code 1023
+alter vcode dc = 1023
+alter @vref[acmag] = 1
+noise v(vout) vref lin 3 99k 101k
+setplot noise1
+let nd = onoise_spectrum[1] * 1e9
+let fq = frequency[1]
+if fq gt 99.9k & fq lt 100.1k
+  echo "noise_nv_1023 = $&nd"
+else
+  echo "noise_nv_1023 = nan"
+end
+destroy all
+* the logic's seeds at code 0; the loops' stay at code 1023
+alterparam seed_code = 0
+reset
 * tail headroom at code 0
 alter vcode dc = 0
 set prev = "$curplot"
@@ -136,19 +176,6 @@ else
   echo "vb_src_v = $&vb"
   let vb = v(xcore.vb_cas)
   echo "vb_cas_v = $&vb"
-end
-destroy all
-* output noise density at 100 khz, code 1023
-alter vcode dc = 1023
-alter @vref[acmag] = 1
-noise v(vout) vref lin 3 99k 101k
-setplot noise1
-let nd = onoise_spectrum[1] * 1e9
-let fq = frequency[1]
-if fq gt 99.9k & fq lt 100.1k
-  echo "noise_nv_1023 = $&nd"
-else
-  echo "noise_nv_1023 = nan"
 end
 .endc
 .end
