@@ -9,15 +9,38 @@ Vcode CODE 0 0
 Vclk CLK 0 0
 Vrst RST_N 0 0
 Vstatic STATIC 0 {vdd}
-* a cold direct newton solve of the whole core fails (design notes, 74), so each
-* operating point goes straight to gmin stepping
-.option noopiter
+* a cold direct newton solve of the whole core fails (design notes, 74), so code 512's
+* operating point goes straight to gmin stepping. Each code's noise runs then start
+* from its solution on the loops' nodes with the logic's levels at the code, held in
+* parameters, and code 1023's operating point from code 512's (design notes, 90).
+.include benches/common/seed.inc
+.include benches/common/seed_code.inc
 .control
 set num_threads=1
-alter @vref[acmag] = 1
 foreach code 512 1023
+  alterparam seed_code = $code
+  reset
+  if $code = 512
+    option noopiter
+  end
   alter vcode dc = $code
-
+  set prev = "$curplot"
+  op
+  strcmp same "$curplot" "$prev"
+  if $same ne 0
+    set index = 0
+    foreach node $seed_nodes
+      let t = v($node)
+      alterparam seed$index = $&t
+      let next = $index + 1
+      set index = "$&next"
+    end
+  end
+  destroy all
+  * the deck's options return with the reset
+  reset
+  alter @vref[acmag] = 1
+  alter vcode dc = $code
   * density at 100 khz
   noise v(vout) vref lin 3 99k 101k
   setplot noise1

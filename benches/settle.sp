@@ -12,7 +12,7 @@ Vrst RST_N 0 PWL(0 0 200n 0 210n {vdd})
 Vstatic STATIC 0 {vdd}
 * static code plus sequence
 Vcode_dc CODE cseq dc 1023
-Vcode_seq cseq 0 PWL(0 0 3.75u 0 3.7501u 1023 7.75u 1023 7.7501u 0)
+Vcode_seq cseq 0 PWL(0 0 1.25u 0 1.2501u 1023 5.25u 1023 5.2501u 0)
 .option klu
 .control
 set num_threads=1
@@ -42,7 +42,7 @@ alter vstatic dc = 0
 set prev = "$curplot"
 * 0.5 ns maximum step: at ff, 1.89 v, 85 c the rise moves by 0.5 ns when it
 * is halved
-tran 1n 12u 0 0.5n
+tran 1n 9.5u 0 0.5n
 strcmp same "$curplot" "$prev"
 strcmp b1 "$v1023" "nan"
 strcmp b0 "$v0" "nan"
@@ -57,13 +57,13 @@ else
     strcmp isrise "$w" "rise"
     if $isrise = 0
       set lev = "$v1023"
-      set te = 4e-6
-      set tw = 8e-6
+      set te = 1.5e-6
+      set tw = 5.5e-6
       set fig = rise_ns
     else
       set lev = "$v0"
-      set te = 8e-6
-      set tw = 12e-6
+      set te = 5.5e-6
+      set tw = 9.5e-6
       set fig = fall_ns
     end
     let hi = $lev + 0.5 * $lsb
@@ -108,7 +108,7 @@ else
   strcmp bb "$vb1023" "nan"
   if $bb ne 0
     let vb400 = -1e9
-    meas tran vb400 find v(xcore.vb_src) at=4.4u
+    meas tran vb400 find v(xcore.vb_src) at=1.9u
     if vb400 = -1e9
       echo "vbsrc_err_uv = nan"
     else
@@ -116,7 +116,7 @@ else
       echo "vbsrc_err_uv = $&err"
     end
     let vb3u = -1e9
-    meas tran vb3u find v(xcore.vb_src) at=7u
+    meas tran vb3u find v(xcore.vb_src) at=4.5u
     if vb3u = -1e9
       echo "vbsrc_err_3us_uv = nan"
     else
