@@ -11,7 +11,7 @@ Vrst RST_N 0 PWL(0 0 200n 0 210n {vdd})
 Vstatic STATIC 0 {vdd}
 * static code plus sequence
 Vcode_dc CODE cseq dc 511
-Vcode_seq cseq 0 PWL(0 0 3.75u 0 3.7501u 1 7.75u 1 7.7501u 0)
+Vcode_seq cseq 0 PWL(0 0 1.25u 0 1.2501u 1 5.25u 1 5.2501u 0)
 .option klu
 .control
 set num_threads=1
@@ -36,7 +36,7 @@ if $same ne 0
 end
 alter vstatic dc = 0
 set prev = "$curplot"
-tran 0.1n 8.6u 0 0.5n
+tran 0.1n 6.1u 0 0.5n
 strcmp same "$curplot" "$prev"
 strcmp b1 "$v511" "nan"
 strcmp b2 "$v512" "nan"
@@ -49,8 +49,8 @@ else
   let edn = v(vout) - $v511
   let aup = -1e9
   let adn = -1e9
-  meas tran aup integ eup from=4u to=4.5u
-  meas tran adn integ edn from=8u to=8.5u
+  meas tran aup integ eup from=1.5u to=2u
+  meas tran adn integ edn from=5.5u to=6u
   if aup = -1e9 | adn = -1e9
     echo "mean_err_lsb = nan"
     echo "mean_err_lsb = nan"

@@ -862,3 +862,46 @@ on the commit that makes it.
     against 0.174 (glitch). Each device keeps its instance, so the mismatch
     draws keep their order (cells, ss_hot: unit sigma 0.194 to 0.250 %, Ro 176
     to 237 Mohm).
+
+## The CI time
+
+The figures below come from `signoff sim` runs of the benches named, on the
+commits that make each change, against the sign-off run of 1dd964c.
+
+90. **CI ran past its two hours: operating points solved cold.** The clean-clone
+    CI of dc2a842 did not finish within 7200 s; that of 1dd964c took 127 min 46 s
+    on this 8-core machine, the spec check 6150 s of it. Three causes, each found
+    in scratch copies of the decks with the sign-off run's start-up file:
+    - The carries bench's seeds held the 30 loop nodes alone. At ss_cold every
+      code 16j-1 fell back to gmin stepping, even seeded from its own solution:
+      138 of 256 operating points. A nodeset of the solution on every node solved
+      code 15 directly, and so did the seeds with either the 126 driver outputs
+      (ON, ONB) or the string-mux lines (SB, SD) added. The drivers' cross-coupled
+      nand2 latches and the mux lines start from the direct solve's first guess
+      and stall it.
+    - Under the kit's hspice compatibility (`ngbehavior=hsa`, which the sign-off
+      start-up file sets), a dc sweep solves every point as a cold operating
+      point; without it the same sweep of the amplifier block continues from
+      point to point. So each of the amplifier block's 162 points took gmin
+      stepping: 299 s at ss_cold, run three times a corner (model_check and both
+      model_mc draws).
+    - Each ac and noise run starts with its own operating point: sixteen gmin
+      steppings a stability run, four a noise run, two an offset draw.
+
+    A reset with its seeds takes about 2 s and a seeded operating point 1.3 to
+    2 s, against 12 to 24 s for gmin stepping. Fix:
+    `benches/common/seed_code.inc`, written by the logic-io generator, seeds each
+    driver's TB, ON and ONB and each mux line at the code of the next solve; the
+    carries, stability, noise and offset benches set it before each reset, and
+    the last three seed each run from an operating point at its code. The
+    amplifier block's sweep becomes 81 seeded operating points a level, the first
+    straight to gmin stepping and the rest at reltol 1e-6 (70 nV of input error
+    short at the default reltol, 0.2 nV from the cold sweep at 1e-6). The settle
+    and glitch benches step the code 2.5 us sooner, since the core sits at its
+    operating point from time 0. Figures: the carries at tt, ss_cold and ff_cold
+    give the same 63 steps to 1e-6 LSB with 1, 1 and 10 gmin steppings (18, 138
+    and 45 before); stability at ss_cold, noise at ss_cold, offset draws 1 and 2
+    at ss_cold and settle at tt and at ff, 1.89 V, 85 C repeat every printed
+    figure of that run. The carry glitch moves within 0.0007 LSB (0.1808 against
+    0.1814 LSB at ss_cold, 0.0718 against 0.0717 at tt), as the 0.1 ns output
+    step falls at other times about the clock edges.
