@@ -903,5 +903,5 @@ commits that make each change, against the sign-off run of 1dd964c.
     and 45 before); stability at ss_cold, noise at ss_cold, offset draws 1 and 2
     at ss_cold and settle at tt and at ff, 1.89 V, 85 C repeat every printed
     figure of that run. The carry glitch moves within 0.0007 LSB (0.1808 against
-    0.1814 LSB at ss_cold, 0.0718 against 0.0717 at tt), as the 0.1 ns output
-    step falls at other times about the clock edges.
+    0.1814 LSB at ss_cold, 0.0718 against 0.0717 at tt); the cause of that
+    small move was not traced.
