@@ -43,8 +43,10 @@ stability bench reads a copy of the core with loop probes cut in
 ## Results
 
 The figures below are from the sign-off run of commit b8b68bf on 2026-12-23,
-except the settling, power and carry-glitch rows, which are from the sign-off
-run of 1dd964c on 2026-12-24 (the VB_CAS buffer at four times its current):
+except the settling and power rows, which are from the sign-off run of 1dd964c
+on 2026-12-24 (the VB_CAS buffer at four times its current), and the
+carry-glitch row, from the sign-off run of bf1617d on 2026-12-24 (the glitch
+bench stepping the code 2.5 us sooner):
 `.ci/run` on a clean clone with an empty HOME, read from its
 `build/signoff/gouri/spec/values.csv` and the benches' logs. "Extracted" is
 the whole circuit with the drawn current-cell array extracted (capacitance
@@ -69,7 +71,7 @@ figure by corner.
 | model_agreement, 63 carries | at most 0.1 LSB | 0.0030 (ss_hot) | tt 0.0012, ss_cold 0.0005, ff_cold 0.0005 | model and extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | | Verilator and Icarus |
 | flow_violations, flow_slack | 0 violations, slack at least 0 ns | 0, 0.289 ns (fast corner, hold) | | OpenROAD flow |
-| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.181 (ss_cold, 511 to 512) | tt 0.072, ss_hot 0.164, ff_cold 0.065 | extracted |
+| carry_glitch (project), major carry both ways | at most 0.25 LSB | 0.181 (ss_cold, 511 to 512) | tt 0.072, ss_hot 0.165, ff_cold 0.066 | extracted |
 | full_scale_span (project), 30 draws | within 20 LSB | -13.5 (ss_cold) | up to 11.2 | extracted |
 | noise_density (project), codes 512 and 1023 | at most 150 nV/rtHz | 102.9 (ss_hot, code 1023) | 55.8 at best (ff_cold, code 512) | extracted, .noise |
 | noise_total (project), 1 kHz to 1 MHz | at most 282 uV rms | 125.5 (ss_hot, code 1023) | 66.1 at best (ff_cold, code 512) | extracted, .noise |
@@ -93,10 +95,10 @@ in `signoff/pending` open (bias_loop_margin and power_up_target, 27 of 29
 items in the run of 1dd964c), and caught its four planted faults (the Miller
 capacitor at a tenth, the string cell with three of its four units, the
 thermometer compare `>=` for `>`, and a FAST count of 16 CLK periods).
-`.ci/run` took 60 minutes for b8b68bf on an idle machine and 128 minutes for
-1dd964c with one more bench run beside it, against the 35-minute target, and
-prints each bench's wall time: the carries bench and its rerun by model_check
-at ss_cold set most of it.
+`.ci/run` took 99 minutes for bf1617d on a clean clone, against the 35-minute
+target and the 120-minute limit of CI, and prints each bench's wall time: the
+carries bench and its rerun by model_check set most of it, and the FAST-count
+fault's power-up runs most of the fault stage.
 
 The long records run outside CI. The full-code ramps (`make ramps`) give a peak
 DNL of at most 0.019 LSB and a peak INL of at most 0.036 LSB, both at ss_hot,

@@ -116,7 +116,7 @@ corner; "record" is a long run outside CI. Runs are named below the table.
 | settling to 0.5 LSB, rising | full-scale step from the clock edge | 299.0 | 308.6 | 326.3 | ns | extracted (settle, 1dd964c) |
 | settling to 0.5 LSB, rising | ff, 1.89 V, 85 C, res and cap low | | 328.2 | | ns | extracted (settle, 1dd964c) |
 | settling to 0.5 LSB, falling | four corners | 166.6 | 207.2 | 207.2 | ns | extracted (settle, 1dd964c) |
-| carry glitch, 511 to 512 and back | mean error over the 500 ns after the edge | 0.019 | 0.072 | 0.181 | LSB | extracted (glitch, 1dd964c) |
+| carry glitch, 511 to 512 and back | mean error over the 500 ns after the edge | 0.020 | 0.072 | 0.181 | LSB | extracted (glitch, bf1617d) |
 | output amplifier phase margin | codes 0, 512, 1023 | 63.0 | 72.3 | 91.8 | deg | extracted (stability) |
 | output amplifier unity-gain frequency | code 1023 | 8.71 | 11.20 | 14.68 | MHz | extracted (stability) |
 | output amplifier open-loop gain | code 1023 | 85.3 | 90.1 | 94.5 | dB | extracted (stability) |

@@ -123,14 +123,14 @@ transfer (design notes, 73).
 Glitch bench, the major carry through the logic both ways: the output's error
 against the new static level, averaged over the 500 ns after the clock edge
 (project row carry_glitch, 0.25 LSB; target 0.2 LSB), from the sign-off run of
-1dd964c:
+bf1617d:
 
 | corner | 511 to 512 (LSB) | 512 to 511 (LSB) |
 |---|---|---|
 | tt | 0.072 | 0.057 |
-| ss_cold | 0.181 | 0.019 |
-| ss_hot | 0.164 | 0.025 |
-| ff_cold | 0.030 | 0.065 |
+| ss_cold | 0.181 | 0.020 |
+| ss_hot | 0.165 | 0.026 |
+| ff_cold | 0.030 | 0.066 |
 
 The error is a tail of about 150 ns, not a spike: the tap filter's settling
 differs between a rising carry (tap 0, 16 Ru of string behind it) and a
