@@ -905,6 +905,6 @@ commits that make each change, against the sign-off run of 1dd964c.
     figure of that run. The carry glitch moves within 0.0007 LSB (0.1808 against
     0.1814 LSB at ss_cold, 0.0718 against 0.0717 at tt); the cause of that
     small move was not traced. The clean-clone CI of bf1617d took 99 min 11
-    s (spec 4368 s, faults 1452 s), with every sign-off figure of 1dd964c's
-    table repeated except the carry glitch above; carries and model_check at
-    ff_cold (2302 and 1677 s) are the longest benches left.
+    s (spec 4368 s, faults 1452 s), with the same two rows open and the four
+    faults caught; carries and model_check at ff_cold (2302 and 1677 s) are the
+    longest benches left.
