@@ -10,7 +10,7 @@ Vclk CLK 0 0
 Vrst RST_N 0 0
 Vstatic STATIC 0 {vdd}
 * a cold direct newton solve of the whole core fails (design notes, 74), so each point
-* is seeded with the previous point's solution and only the first takes gmin stepping.
+* is seeded with the previous point's solution; the first takes gmin stepping.
 * A seeded point stops short on its seed's side by up to the tolerance (0.006 lsb a
 * step at the default reltol), so each point is solved again from its own solution at
 * reltol 1e-6. Solving at 1e-6 from the start stalled gmin stepping at ff_cold.

@@ -21,7 +21,8 @@ Rload VOUT 0 10k
 * kit's hspice compatibility starts every point cold, and each then took gmin
 * stepping (design notes, 90). The first point of each level goes straight to gmin
 * stepping; the others solve at reltol 1e-6, because a seeded point stops short on its
-* seed's side by up to the tolerance (70 nV of input error at the default).
+* seed's side by up to the tolerance (70 nV of input error at the default). The
+* seeds start at 0 V.
 .param seed0=0
 .nodeset v(xbias.pg)={seed0}
 .param seed1=0

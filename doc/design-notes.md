@@ -875,14 +875,15 @@ commits that make each change, against the sign-off run of 1dd964c.
     - The carries bench's seeds held the 30 loop nodes alone. At ss_cold every
       code 16j-1 fell back to gmin stepping, even seeded from its own solution:
       138 of 256 operating points. A nodeset of the solution on every node solved
-      code 15 directly, and so did the seeds with either the 126 driver outputs
-      (ON, ONB) or the string-mux lines (SB, SD) added. The drivers' cross-coupled
-      nand2 latches and the mux lines start from the direct solve's first guess
-      and stall it.
+      code 15 directly, and so did the seeds with the 126 driver outputs (ON,
+      ONB), the string-mux lines (SB, SD) or VP and its filter nodes added. So
+      the drivers' cross-coupled nand2 latches and the mux lines, left to the
+      direct solve's first guess, are the likely stall; it was not traced
+      further.
     - Under the kit's hspice compatibility (`ngbehavior=hsa`, which the sign-off
       start-up file sets), a dc sweep solves every point as a cold operating
-      point; without it the same sweep of the amplifier block continues from
-      point to point. So each of the amplifier block's 162 points took gmin
+      point; without it a sweep of the amplifier with an ideal bias current
+      continues from point to point. So each of the amplifier block's 162 points took gmin
       stepping: 299 s at ss_cold, run three times a corner (model_check and both
       model_mc draws).
     - Each ac and noise run starts with its own operating point: sixteen gmin
